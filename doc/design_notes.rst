@@ -83,10 +83,12 @@ tail keeps vdsat + 50 mV at ss_1v14_0c (0.241 V against 0.198 V).
 Trim DAC
 --------
 
-The DAC's unit current is referred to a replica of one M1 instance a side, driven by VREF
-and VREF / 36 below it from a divider of 36 equal rppd units. The replica's difference
-current (8 Iu) is copied to a diode of eight unit copies, filtered at about 22 kHz and
-shared by the 31 units.
+The DAC's unit current is referred to a replica pair with the W/L and current density of one
+M1 instance a side (w=45u l=1u, four times its area), driven by VREF and VREF / 18 below it
+from a divider of 36 equal rppd units. The replica's difference current (16 Iu) is copied to
+a diode of sixteen unit copies, filtered at about 22 kHz and shared by the 31 units. The
+first circuit used one M1 instance a side, VREF / 36 and eight copies (see the mismatch
+attempts below).
 
 - Gate leakage through the filter. The first units (0.5 x 15 um) leaked enough gate
   current to drop 1.3 to 5.9 mV across a 1.7 Mohm filter, so Iu fell by 0.7 to 2.7%,
@@ -108,15 +110,66 @@ shared by the 31 units.
   0 C, because the replica's drains move apart with temperature. The rows at 27 C are not
   affected. A trimmed correction moves by 3% of itself, about 0.06 mV at 2 mV. Cascoding
   the replica drains would remove it but is short of headroom.
-- Replica mismatch. Over 36 seeds with only the DAC mismatched, the replica pair's offset
-  (0.90 mV sigma, 7% of dV) gives a step sigma of 5.9%, and the whole DAC 6.4%. The
-  largest step over 20 seeds was 0.895 mV, above the 0.8 mV of trim_step. Unit mismatch
-  alone gives a DNL sigma of 0.059 step at the centre. In ``make check`` on 47a0bfa the
-  rows trim_span_mismatch and trim_step_mismatch gave spans from 22.1 to 26.6 mV and
-  steps up to 0.918 mV over 20 seeds, against 24 mV and 0.8 mV. The window is narrow
-  (the step must lie within about 1.5% of 0.78 mV), so the replica's error must fall by
-  four or more. Doubling the replica's area and dV together gives only 2.8 times, at
-  16 uA more and a compression near 2%. This is the first recorded attempt on these rows.
+
+Trim range and step over mismatch
+---------------------------------
+
+The rows trim_span_mismatch (span of 24 mV or more) and trim_step_mismatch (no step above
+0.8 mV) hold each of 20 mismatch seeds at tt, 27 C and 1.2 V. With the end steps 1.4%
+above the centre step, the common scale of the steps may move by only -1.8% (span) to
++0.7% (largest step) from its nominal value, and the largest step's random part must fit
+in the same 0.7%. Two random parts act.
+
+- The replica pair's offset scales every unit current by its ratio to dV. One M1 instance
+  a side (11.25 um2) has 0.9 mV of offset sigma, about 3 mV um. For 0.5% at dV = 25 mV the
+  offset must fall to 0.125 mV, which needs about 590 um2 a side (W/L of 45 kept, for
+  example w=162u l=3.6u) at the same 16 uA. A larger dV needs less area, but the replica
+  then works on the bent part of its tanh curve, whose bend follows the corner.
+- The units' own mismatch moves the MSB step by the square root of 31 times a unit's error.
+  A 4 um2 unit has 1.1% of current sigma, so 0.5% of a step needs 0.09% a unit, 150 times
+  the area (about 600 um2 a unit, 28,000 um2 for 31 units and 16 reference copies). Every
+  unit's gate leakage flows through MFILTER, so the filter resistor would have to fall by
+  the same factor and CFILTER rise to about 750 pF to keep its 22 kHz corner.
+
+Neither area fits a macro of this size, so the rows are out of reach in this architecture.
+Three attempts were made, each a 20-seed design run of the trimdac bench at tt
+(``signoff sim signoff/orgel_trim.toml trimdac --corner tt --samples 20``), and the locked
+trim rows at 27 C and 1.2 V were rerun at ss_1v14_85c and ff_1v26_85c after each change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Span over 20 seeds (mV)
+     - Largest step (mV)
+     - Outcome
+   * - 1
+     - first circuit: one M1 instance a side, dV = VREF / 36, 8 reference copies, 4 um2 units
+     - 22.11 to 26.61 (sigma 1.20), 7 seeds below 24
+     - 0.918 (sigma 0.057), 12 seeds above 0.8
+     - the replica's offset dominates (make check on 47a0bfa, and again on this circuit
+       without wire loads)
+   * - 2
+     - replica of four times the area (w=45u l=1u ng=8, same W/L and 16 uA) and dV doubled
+       (VREF / 18, two divider units above the tap), 16 reference copies, MND, MNE and
+       MCASCODE doubled for the doubled difference current
+     - 23.62 to 25.22 (sigma 0.46), 6 seeds below 24
+     - 0.853 (sigma 0.020), 17 seeds above 0.8
+     - kept: the span's sigma fell 2.6 times and the locked rows hold (-12.12, 12.32 and
+       0.795 mV at ss, -12.42, 12.09 and 0.796 mV at ff); the unit mismatch now sets the
+       largest step
+   * - 3
+     - on top of 2, units and reference copies of four times the area (w=1u l=16u)
+     - 23.41 to 24.93 (sigma 0.44), 8 seeds below 24
+     - 0.824 (sigma 0.015), 9 seeds above 0.8
+     - reverted: the larger gates leak 1.9 mV across MFILTER at tt and 3.5 mV at ff
+       (V(PLINE) - V(PREF), against 0.54 mV before), the scale fell by 1.0% and 1.8%, and
+       the locked trim_range_high fell to 11.88 mV at ff_1v26_85c
+
+The circuit keeps attempt 2. Both rows stay unmet and are listed in ``signoff/pending`` with
+these records. A trim that does not rely on 31 matched units (a calibrated step, or
+segmented units with a measured step table in the tester) would be the way to meet them.
 
 Bias mirror error
 -----------------

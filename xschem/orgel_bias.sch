@@ -96,16 +96,3 @@ C {lab_pin.sym} -20 800 0 0 {name=l50 lab=NBIAS}
 C {lab_pin.sym} 20 830 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 20 800 0 1 {name=l52 lab=VSS}
 
-T {WIRE LOADS} 700 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 700 0 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 700 -30 0 1 {name=l53 lab=IBIAS}
-C {lab_pin.sym} 700 30 0 1 {name=l54 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 820 0 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=l55 lab=PBIAS}
-C {lab_pin.sym} 820 30 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 940 0 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 940 -30 0 1 {name=l57 lab=NBIAS}
-C {lab_pin.sym} 940 30 0 1 {name=l58 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1060 0 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 1 {name=l59 lab=IPR}
-C {lab_pin.sym} 1060 30 0 1 {name=l60 lab=VSS}

@@ -23,7 +23,3 @@ C {sg13g2_pr/cap_cmim.sym} 0 230 0 0 {name=CC model=cap_cmim w=23.5e-6 l=23.5e-6
 C {lab_pin.sym} 0 200 0 1 {name=l5 lab=MID}
 C {lab_pin.sym} 0 260 0 1 {name=l6 lab=OUT}
 
-T {WIRE LOADS} 400 -130 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 400 0 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 -30 0 1 {name=l7 lab=MID}
-C {lab_pin.sym} 400 30 0 1 {name=l8 lab=VSS}

@@ -93,19 +93,3 @@ C {lab_pin.sym} 540 230 0 0 {name=l54 lab=LEGA}
 C {lab_pin.sym} 580 260 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 580 230 0 1 {name=l56 lab=VSS}
 
-T {WIRE LOADS} 1100 -130 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=CW1 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 1 {name=l57 lab=TAIL}
-C {lab_pin.sym} 1100 30 0 1 {name=l58 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1220 0 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l59 lab=LEGA}
-C {lab_pin.sym} 1220 30 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1340 0 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1340 -30 0 1 {name=l61 lab=OUT1}
-C {lab_pin.sym} 1340 30 0 1 {name=l62 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1460 0 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1460 -30 0 1 {name=l63 lab=INN}
-C {lab_pin.sym} 1460 30 0 1 {name=l64 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1580 0 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1580 -30 0 1 {name=l65 lab=INP}
-C {lab_pin.sym} 1580 30 0 1 {name=l66 lab=VSS}

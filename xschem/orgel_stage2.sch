@@ -121,10 +121,3 @@ C {lab_pin.sym} 1540 -250 0 0 {name=l82 lab=PBIAS}
 C {lab_pin.sym} 1580 -280 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} 1580 -250 0 1 {name=l84 lab=VDD}
 
-T {WIRE LOADS} 0 130 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 230 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 200 0 1 {name=l90 lab=OUT}
-C {lab_pin.sym} 0 260 0 1 {name=l91 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 120 230 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 120 200 0 1 {name=l92 lab=OUT1}
-C {lab_pin.sym} 120 260 0 1 {name=l93 lab=VSS}

@@ -5,6 +5,14 @@ set unit_w 0.5u
 set unit_l 8u
 set filter_l 30u
 set cap_side 57.7e-6
+set replica_w 45u
+set replica_l 1u
+set replica_ng 8
+set divider_units 36
+set tap_units 2
+set reference_copies 16
+set difference_w 4.4u
+set cascode_w 8u
 
 proc emit {line} {
     global out
@@ -49,12 +57,6 @@ proc cmim {x y name w l top bottom} {
     label $x [expr {$y + 30}] $bottom
 }
 
-proc wire_load {x y name value net} {
-    emit "C {sg13g2_pr/cap_cpara.sym} $x $y 0 0 {name=$name model=cparasitic C=$value spiceprefix=X}"
-    label $x [expr {$y - 30}] $net
-    label $x [expr {$y + 30}] VSS
-}
-
 proc inverter {x y name a y_net} {
     emit "C {sg13g2_stdcells/sg13g2_inv_1.sym} $x $y 0 0 {name=$name VDD=VDD VSS=VSS prefix=sg13g2_ }"
     label [expr {$x - 40}] $y $a 0
@@ -82,43 +84,49 @@ foreach {symbol port} {
 }
 
 # REFERENCE DIVIDER
-note 0 -560 "RTOP, RBOTTOM1-35: 36 equal rppd units, one above the tap, so dV = VREF / 36 = 12.5 mV at every corner"
+note 0 -560 "RTOP1-2, RBOTTOM1-34: 36 equal rppd units, two above the tap, so dV = VREF / 18 = 25 mV at every corner"
 note 0 -540 "0.5 x 48 um each (24.5 kohm), 0.88 Mohm in all: 0.5 uA from VREF, 0.5 mV of drop in its 1 kohm source"
-rppd 0 -400 RTOP 0.5e-6 48e-6 VREF VTAP VSS
-set upper VTAP
-for {set i 1} {$i <= 35} {incr i} {
-    set lower [expr {$i == 35 ? "VSS" : "DIVIDER$i"}]
-    set x [expr {100 + (($i - 1) % 12) * 80}]
+set upper VREF
+for {set i 1} {$i <= $divider_units} {incr i} {
+    if {$i <= $tap_units} {
+        set name RTOP$i
+        set lower [expr {$i == $tap_units ? "VTAP" : "UPPER$i"}]
+    } else {
+        set index [expr {$i - $tap_units}]
+        set name RBOTTOM$index
+        set lower [expr {$i == $divider_units ? "VSS" : "DIVIDER$index"}]
+    }
+    set x [expr {(($i - 1) % 12) * 80}]
     set y [expr {-400 + (($i - 1) / 12) * 100}]
-    rppd $x $y RBOTTOM$i 0.5e-6 48e-6 $upper $lower VSS
+    rppd $x $y $name 0.5e-6 48e-6 $upper $lower VSS
     set upper $lower
 }
 
 # REPLICA PAIR
 note 0 -160 "MRTAIL: one PU, 16 uA, a quarter of M5"
 pmos 0 -60 MRTAIL 10u 0.5u 2 REPLICA_TAIL PBIAS VDD VDD
-note 0 -140 "MRA, MRB: one M1 instance each, same L and current density as M1 and M2 (K = 4)"
-pmos 200 -60 MRA 22.5u 0.5u 4 REPLICA_A VREF REPLICA_TAIL REPLICA_TAIL
-pmos 400 -60 MRB 22.5u 0.5u 4 REPLICA_B VTAP REPLICA_TAIL REPLICA_TAIL
+note 0 -140 "MRA, MRB: W/L and current density of one M1 instance (K = 4), L doubled for four times its area against mismatch"
+pmos 200 -60 MRA $replica_w $replica_l $replica_ng REPLICA_A VREF REPLICA_TAIL REPLICA_TAIL
+pmos 400 -60 MRB $replica_w $replica_l $replica_ng REPLICA_B VTAP REPLICA_TAIL REPLICA_TAIL
 
 # DIFFERENCE MIRRORS
 note 0 20 "MNA, MNB: 48 um2 for matching, VGS near V(LEGA) at IA, so the replica drains sit where M1 and M2 drain"
 nmos 0 160 MNA 6u 8u 1 REPLICA_A REPLICA_A VSS VSS
 nmos 200 160 MNB 6u 8u 1 REPLICA_B REPLICA_A VSS VSS
-note 0 40 "MND, MNE: VGS of MNA at the difference current (8 Iu), so MNB sees the drain voltage of MNA"
-nmos 400 160 MND 2.2u 8u 1 REPLICA_B REPLICA_B VSS VSS
-nmos 600 160 MNE 2.2u 8u 1 MIRROR_OUT REPLICA_B VSS VSS
-note 0 60 "MCASDIODE, MCASFOOT: 0.28 of MCASCODE and MND at 0.28 of their current, so MIRROR_OUT sits at V(REPLICA_B)"
+note 0 40 "MND, MNE: VGS of MNA at the difference current (16 Iu), so MNB sees the drain voltage of MNA"
+nmos 400 160 MND $difference_w 8u 1 REPLICA_B REPLICA_B VSS VSS
+nmos 600 160 MNE $difference_w 8u 1 MIRROR_OUT REPLICA_B VSS VSS
+note 0 60 "MCASDIODE, MCASFOOT: the current density of MCASCODE and MND at 0.45 uA, so MIRROR_OUT sits at V(REPLICA_B)"
 nmos 800 160 MCASDIODE 1.12u 2u 1 CASCODE_GATE CASCODE_GATE CASCODE_SOURCE VSS
 nmos 1000 160 MCASFOOT 0.62u 8u 1 CASCODE_SOURCE CASCODE_SOURCE VSS VSS
-nmos 1200 160 MCASCODE 4u 2u 1 PREF CASCODE_GATE MIRROR_OUT VSS
+nmos 1200 160 MCASCODE $cascode_w 2u 1 PREF CASCODE_GATE MIRROR_OUT VSS
 note 0 80 "MCASBIAS: W/L 1/40 of a PU (0.45 uA), fed from PBIAS so that the cascode is biased before PLINE is up"
 pmos 1400 160 MCASBIAS 0.5u 1u 1 CASCODE_GATE PBIAS VDD VDD
 
 # UNIT REFERENCE
-note 0 260 "MREF0-7: 8 unit copies carry the difference current, so Iu = (IB - IA) / 8"
-for {set i 0} {$i < 8} {incr i} {
-    pmos [expr {$i * 120}] 360 MREF$i $unit_w $unit_l 1 PREF PREF VDD VDD
+note 0 260 "MREF: 16 unit copies carry the difference current, so Iu = (IB - IA) / 16"
+for {set i 0} {$i < $reference_copies} {incr i} {
+    pmos [expr {($i % 8) * 120}] [expr {360 - ($i / 8) * 100}] MREF$i $unit_w $unit_l 1 PREF PREF VDD VDD
 }
 
 # BIAS LINE FILTER
@@ -145,11 +153,5 @@ for {set bit 0} {$bit < 5} {incr bit} {
     nmos 2200 $y MOUT$bit 0.5u 0.5u 1 OUT1 T${bit}_N GROUP$bit VSS
     inverter 2400 $y XINV$bit T$bit T${bit}_N
 }
-
-# WIRE LOADS
-note 2600 480 "Estimated wire loads: LEGA and OUT1 run from the unit array to the load mirror, PLINE crosses the 31 units"
-wire_load 2600 560 CWIRE_LEGA 20f LEGA
-wire_load 2700 560 CWIRE_OUT1 20f OUT1
-wire_load 2800 560 CWIRE_PLINE 30f PLINE
 
 close $out
