@@ -2,7 +2,7 @@ CELLS    := orgel_bias orgel_stage1 orgel_stage2 orgel_comp orgel_trimdac orgel_
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/orgel_trim.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-TYPICAL  := tone ac loop step noise supply psrr trimdac feedback
+TYPICAL  := tone ac loop step noise supply psrr trimdac feedback powerup
 
 .PHONY: all netlists typical check test clean
 

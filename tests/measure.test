@@ -49,4 +49,23 @@ test step-2 {the same edges swapped} -body {
     list [near [dict get $f sr_fall_vus] 25 0.25] [near [dict get $f sr_rise_vus] 50 0.5]
 } -result {1 1}
 
+# POWER-UP
+test powerup-1 {OUT within 1 mV at 92.1 us from below, the unit current within 1% at 46.1 us} -body {
+    set f [figures measure_powerup.sp]
+    list [near [dict get $f out_settle_us] 92.10 0.2] [near [dict get $f unit_settle_us] 46.05 0.2] [near [dict get $f unit_ratio] 1.0 0.001]
+} -result {1 1 1}
+
+test powerup-2 {OUT from above in half the time, and a unit current twice its settled value} -body {
+    set f [figures measure_powerup_above.sp]
+    list [near [dict get $f out_settle_us] 46.05 0.2] [near [dict get $f unit_ratio] 2.0 0.001] [dict exists $f unit_settle_us]
+} -result {1 1 0}
+
+test powerup-3 {OUT still 5 mV away at the end fails} -body {
+    figures measure_powerup_unsettled.sp
+} -returnCodes error -match glob -result {ngspice: *not within 1 mV*}
+
+test powerup-4 {a missing unit probe fails} -body {
+    figures measure_powerup_missing.sp
+} -returnCodes error -match glob -result {ngspice: *}
+
 cleanupTests

@@ -1,0 +1,29 @@
+orgel_trim powerup: VDD ramped from 0 in 2 us with IBIAS present, code 10000, 0.25 ms
+
+VDD vdd 0 dc {vdd} pwl(0 0 2u {vdd})
+.include fixture.inc
+XDUT vdd 0 ibias vref in out t4 t3 t2 t1 t0 orgel_trim
+
+VIN vins 0 dc 0.45
+RS vins in 500
+
+* UNIT PROBE
+* A unit-sized PMOS outside the macro takes the DAC units' gate voltage, so its drain
+* current is the unit current without mismatch. Its drain sits near LEGA and OUT1.
+BPLINE pline_copy 0 V = v(xdut.xcore.xdac.pline)
+XUNIT unit_drain pline_copy vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 m=1
+VPROBE unit_drain 0 dc 0.4
+
+.control
+save v(out) i(vprobe)
+op
+let out_op = v(out)
+let unit_op = i(vprobe)
+set out_dc = "$&out_op"
+set unit_dc = "$&unit_op"
+tran 20n 250u 0 50n
+let out_settled = $out_dc
+let unit_settled = $unit_dc
+.endc
+.include measure/powerup.inc
+.end
