@@ -4,7 +4,7 @@ CONFIG   := signoff/orgel_trim.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 TYPICAL  := tone ac loop step noise supply psrr trimdac feedback powerup
 
-.PHONY: all netlists typical check test clean
+.PHONY: all netlists typical check test clean crossings
 
 all: netlists typical
 
@@ -30,6 +30,10 @@ test:
 	tclsh tests/all.tcl
 
 JOBS     ?= 8
+
+# once, outside CI: each block's short benches at the crossings of the ranges
+crossings: netlists
+	tclsh benches/crossings.tcl $(JOBS)
 
 check: netlists test
 	signoff run -j $(JOBS) $(CONFIG)
