@@ -34,7 +34,7 @@ close $channel
 # RUNS
 # Rows that miss make signoff sim exit non-zero, so its status is reported, not raised.
 set log [file join $folder crossings.log]
-set command [list signoff sim $config {*}$benches --corner [join $names ,] -j $jobs --out [file join $folder run]]
+set command [list signoff sim $config {*}$benches --corner [join $names ,] --samples 0 -j $jobs --out [file join $folder run]]
 puts "commit [exec git rev-parse --short HEAD], [join $command]"
 set status [catch {exec {*}$command |& tee $log >@stdout} message]
 if {$status && ![file exists $log]} {

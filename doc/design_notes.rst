@@ -111,6 +111,77 @@ attempts below).
   affected. A trimmed correction moves by 3% of itself, about 0.06 mV at 2 mV. Cascoding
   the replica drains would remove it but is short of headroom.
 
+Crossings of the ranges
+-----------------------
+
+Each block's short benches ran once at the crossings that the specification's ranges
+allow, outside CI, with ``make crossings`` on commit 848ff7f (schematic, every bench of
+``benches/crossings.tcl`` at four corners of its own configuration under build/, 5.5
+minutes on four cores). The mismatch rows also ran 20 samples a corner in that run;
+the target now passes ``--samples 0``, since those rows belong to tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.26 V, 0 C
+     - ff, 1.14 V, 85 C
+     - ss, bcs passives, 1.14 V, 85 C
+     - ff, wcs passives, 1.26 V, 85 C
+   * - bw_mhz (ac)
+     - 37.1
+     - 38.5
+     - 36.0
+     - 32.7
+   * - pm_deg (loop)
+     - 78.9
+     - 74.7
+     - 76.4
+     - 77.3
+   * - sr_rise_vus, sr_fall_vus (step)
+     - 39.1, 42.0
+     - 41.1, 45.9
+     - 39.2, 42.1
+     - 36.0, 38.9
+   * - onoise_uvrms (noise)
+     - 153
+     - 215
+     - 208
+     - 200
+   * - idd_ma (supply)
+     - 0.351
+     - 0.358
+     - 0.339
+     - 0.369
+   * - vos_min_mv, vos_max_mv, step_max_mv (trimdac, 27 C, 1.2 V)
+     - -12.12, 12.32, 0.795
+     - -12.42, 12.09, 0.796
+     - -12.12, 12.31, 0.794
+     - -12.42, 12.09, 0.796
+   * - pr_ig_r_mv, pr_odd_error_pct (feedback)
+     - 0.110, 23.2
+     - 0.212, 17.7
+     - 0.046, 19.8
+     - 0.217, 17.3
+   * - out_settle_us, unit_ratio (powerup)
+     - 141, 1.000
+     - 23, 1.000
+     - 41, 1.000
+     - 27, 1.000
+
+Every row held at the four crossings. One more case lies inside the ranges: fast process
+at 1.26 V and 0 C, where the pseudo-resistor is largest while M1 still leaks. A design
+run of the feedback bench there gave Ig R of 0.47 mV (0.38 mV at 27 C), above the
+0.3 mV of pseudo_resistor_ig_r.
+
+- Cause: R grows 2.8 times from 85 to 0 C (2.97 to 8.30 Mohm), while the gate current
+  of M1 falls only from 72 to 56 pA.
+- Decision: the case is kept as the row pseudo_resistor_ig_r_cold and listed in
+  ``signoff/pending``. The trim at 27 C cancels Ig R, so a trimmed part moves only by its
+  drift (+0.09 mV from 27 to 0 C, -0.16 mV from 27 to 85 C at ff), inside the 0.3 mV
+  that the after-trim budget gives leakage. A lower R at cold would bring back the
+  saturation H3 that the split pseudo-resistor removed.
+
 Trim range and step over mismatch
 ---------------------------------
 
