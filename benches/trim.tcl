@@ -130,9 +130,13 @@ proc Reread {reader first where} {
 }
 
 # SEARCH AT 27 C AND 1.2 V
+# Every reading is an operating point, so neither the settling nor the power-up wait
+# applies. An operating point can take seconds on a loaded machine, and the ngspice
+# reader stops a hung process at its own time-out.
 set reader [Reader search $trimTemp $trimVdd]
 try {
-    set result [orgel_trim::trim $reader -vref $vref -vdd $trimVdd -step $step -settle 0]
+    set result [orgel_trim::trim $reader -vref $vref -vdd $trimVdd -step $step \
+        -settle 0 -powerup 0 -timeout 60]
 } trap {ORGEL_TRIM VERIFY} {message details} {
     Note [lindex [dict get $details -errorcode] 2]
     Fail "search: $message"

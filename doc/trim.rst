@@ -15,7 +15,7 @@ tester's meter and in ngspice.
 Procedure
 ---------
 
-- IN is held at the reference.
+- IN is held at the reference, and the power-up wait passes once.
 - The five bits are searched MSB first, starting from 10000. Each trial code is applied,
   the settling wait passes and OUT is read. A bit is kept when OUT is below VREF.
 - The found code is read, then its lower and its upper neighbour. Neighbours are
@@ -26,8 +26,12 @@ Procedure
   and a residual above one step fails the procedure.
 
 A trim takes nine readings, or eight at an end code. After a code change OUT jumps and
-settles with R C2, so the tester waits six R C2 before every reading. In ngspice each
-reading is an operating point and the wait is zero.
+settles with R C2, so the tester waits six R C2 before every reading. After power-up OUT
+settles more slowly, because about 1 pC must pass through the saturated pseudo-resistor.
+That takes tens of microseconds at ff and up to about 0.1 ms at 0 C, so the procedure
+waits the power-up time once before its first reading. The default of 1 ms is provisional
+until the power-up bench gives the settling time at every corner. In ngspice each reading
+is an operating point and both waits are zero.
 
 Storage of the code
 -------------------
@@ -52,18 +56,36 @@ Call                      Action                                              Re
 A reader that cannot do what it is asked must raise a Tcl error. It must never return a
 placeholder value.
 
+Every call must return within the time-out (``-timeout``), or the procedure fails. Tcl
+cannot stop a command that runs in the caller's own interpreter, so how a late call ends
+depends on where the reader runs:
+
+- A reader passed as an alias into a child interpreter
+  (``interp alias {} meter $child meter::call``) runs under a time limit on that
+  interpreter. The limit stops a ``vwait``, an ``after`` sleep or a loop in the child at
+  the time-out, and the child cannot catch it. A tester's meter driver should be loaded
+  this way.
+- Any other reader is called directly, and an answer or an error that comes after the
+  time-out is refused. Such a reader must keep a time-out of its own, no longer than the
+  procedure's, as the ngspice reader does.
+
+Neither way can stop a blocking read on a channel inside C code, so a meter driver must
+read its channel without blocking or through the event loop.
+
 Options
 -------
 
-============  ========  ==========================================================
-Option        Default   Meaning
-============  ========  ==========================================================
-``-vref``     0.45      reference voltage, V
-``-vss``      0.0       lowest valid reading, V
-``-vdd``      1.2       highest valid reading, V
-``-step``     0.0008    largest verified residual, V (the largest allowed step)
-``-settle``   0.0       wait after each code change, s (six R C2 on a tester)
-============  ========  ==========================================================
+=============  ========  ==========================================================
+Option         Default   Meaning
+=============  ========  ==========================================================
+``-vref``      0.45      reference voltage, V
+``-vss``       0.0       lowest valid reading, V
+``-vdd``       1.2       highest valid reading, V
+``-step``      0.0008    largest verified residual, V (the largest allowed step)
+``-settle``    0.0       wait after each code change, s (six R C2 on a tester)
+``-powerup``   0.001     wait after ``hold`` and before the first code, s
+``-timeout``   5.0       longest time that one reader call may take, s
+=============  ========  ==========================================================
 
 Result
 ------
@@ -94,18 +116,23 @@ register holds an unknown code and ``RESTORE_FAILED`` is appended to the error c
 Error code                          Cause
 ==================================  ==============================================================
 ``ORGEL_TRIM USAGE``                an unknown option, an option that is not a number, VREF
-                                    outside the supply bounds, a step that is not positive or a
-                                    negative wait (raised before the reader is called)
+                                    outside the supply bounds, a step or a time-out that is not
+                                    positive or a negative wait (raised before the reader is
+                                    called)
 ``ORGEL_TRIM READING code raw``     a reading that is empty, is not one finite decimal number
                                     (nan, inf, hex, a unit or two values) or lies outside
                                     ``-vss`` to ``-vdd``
 ``ORGEL_TRIM READER message``       the reader raised an error on hold, apply or read
+``ORGEL_TRIM TIMEOUT call code s``  hold, apply or read did not return within ``-timeout``
+                                    seconds (``call`` is the method, ``code`` is empty for hold)
 ``ORGEL_TRIM VERIFY result``        the verified residual is above ``-step``, for example an
                                     offset beyond the DAC's range, which ends at code 0 or 31
 ==================================  ==============================================================
 
 The VERIFY error code carries the result dict, so the tester can log the end code of a die
-that is out of range.
+that is out of range. A time-out reads, for example, "no reading at code 01100 within the
+5 s time-out". Mid-scale is applied back with the same time-out, so a meter that stops
+answering altogether ends the procedure within two time-outs.
 
 ngspice reader
 --------------
@@ -127,6 +154,7 @@ Option             Default                      Meaning
 ``-log``           none                         file that receives the whole transcript
 ``-hold``          none                         control commands that ``hold`` sends
 ``-program``       ``ngspice``                  the simulator
+``-timeout``       60                           longest wait for one answer, s
 =================  ===========================  ===================================================
 
 Besides the protocol, the reader answers ``temperature T`` (``option temp=T``, checked at
@@ -138,6 +166,12 @@ prompt. The reader follows every group of commands with ``echo`` of a numbered m
 reads until the mark comes back. Warnings such as a missing vector go to stderr, so stderr
 is merged into the same pipe, and both are line-buffered with ``stdbuf`` to keep a message
 from landing inside a printed number.
+
+The pipe is read without blocking, through the event loop, against ``-timeout``. When
+ngspice ends, the reader raises "ngspice ended while answering" at once. When it stops
+answering, the reader kills the process by its id at the time-out and raises "ngspice did
+not answer ... and was stopped". Either way every later call raises, so the procedure
+cannot apply mid-scale back and reports ``RESTORE_FAILED``.
 
 Any answer line that reports an error raises a Tcl error and never gives a number. The
 reader looks for ``error``, ``fatal``, ``timestep too small``, ``aborted``, ``iteration
@@ -189,7 +223,8 @@ header, the leaf cells of ``$SIGNOFF_NETLIST``, ``spice/orgel_trim.spice``,
 - the code bits from plain sources through ``sg13g2_buf_1`` cells
 
 The search runs in its own ngspice process, with ``option temp=27`` over the header's
-temperature and ``alter vdd dc=1.2``. It then re-reads code 10000. The verification runs in
+temperature and ``alter vdd dc=1.2``. It passes zero for both waits and a time-out of
+60 s, because an operating point can take seconds on a loaded machine. It then re-reads code 10000. The verification runs in
 a second process on the same deck, at the row's temperature and supply. It reads the kept
 code, then returns to 27 C and 1.2 V and re-reads code 10000. Either re-read that moves by
 more than 10 uV from the first reading of the search means that the two processes did not
@@ -238,6 +273,17 @@ writes into its own ``build/trim/tests/runPID`` and removes it when every test p
   are near-ties that differ by 1 uV.
 - Fourteen kinds of garbled reading, each in the search, among the neighbours and in the
   verification, fail with mid-scale applied. A silent or raising reader fails the same way.
+- A meter in a child interpreter whose reading never comes (a ``vwait``, a sleep, a loop
+  and a loop that catches errors) fails within the 0.3 s time-out of the test, with
+  mid-scale applied. So does a code change that never ends. A meter that stops answering
+  altogether ends the procedure within two time-outs. A reader in the test's own
+  interpreter that answers late is refused.
+- The power-up wait passes once, after ``hold`` and before the first code. A negative or
+  garbled power-up time is refused before the reader is called.
+- A stand-in program (``tests/cases/standin_ngspice.tcl``) answers the ngspice reader's
+  commands. It trims a whole search, and when it ends or stops answering at the third
+  ``op`` the procedure fails at once or at the reader's time-out, and a stopped
+  process is gone.
 - The ngspice reader keeps one die across its steps, honours the temperature override and
   raises on ngspice's errors.
 - The bench gives one code and one untrimmed offset for a seed at 0 and at 85 C, prints

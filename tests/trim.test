@@ -39,7 +39,9 @@ proc fake::reader {model method args} {
 
     lappend calls [list $method {*}$args]
     switch -- $method {
-        hold {}
+        hold {
+            lappend stamps [list hold [clock microseconds]]
+        }
         apply {
             set code [lindex $args 0]
             if {![string is integer -strict $code] || $code < 0 || $code > 31} {
@@ -81,6 +83,13 @@ proc fake::silent {code reads} {
 
 proc fake::broken {code reads} {
     error "meter timed out"
+}
+
+proc fake::slow {delay when model code reads} {
+    if {$reads == $when} {
+        after $delay
+    }
+    {*}$model $code $reads
 }
 
 proc fake::applies {} {
@@ -289,7 +298,7 @@ test restore-fails "when mid-scale can't be put back, the error says so" -body {
 test settle-wait "every reading waits the settling time after its code change" -body {
     trimWith {fake::linear 0.002} -settle 0.02
     set waits {}
-    foreach {apply read} $fake::stamps {
+    foreach {apply read} [lrange $fake::stamps 1 end] {
         lappend waits [expr {[lindex $read 1] - [lindex $apply 1] >= 20000}]
     }
     lsort -unique $waits
@@ -315,6 +324,143 @@ test options-step-verifies "the step option sets the verification limit" -body {
     list [lindex [failureOf {fake::linear 0.0003} -step 0.00025] 0] \
         [dict get [trimWith {fake::linear 0.0003} -step 0.0004] code]
 } -result {{ORGEL_TRIM VERIFY} 16}
+
+# TIME-OUT
+# The meter runs in a child interpreter and is reached through an alias, as a tester's
+# driver would be, so that the time limit on that interpreter can stop it. The meter
+# takes OUT = VREF + 2 mV + (code - 16) * 0.78 mV and first runs "stall", which a test
+# replaces with a long wait.
+proc meter {stall} {
+    catch {interp delete dmm}
+    interp create dmm
+    dmm eval {
+        set applied 16
+        set reads 0
+        set calls {}
+        proc reader {method args} {
+            global applied reads calls
+            lappend calls [list $method {*}$args]
+            if {$method eq "read"} {
+                incr reads
+            }
+            stall $method [lindex $args 0] $reads
+            switch -- $method {
+                apply {set applied [lindex $args 0]}
+                read {return [expr {0.452 + ($applied - 16) * 0.00078}]}
+            }
+            return
+        }
+    }
+    dmm eval [list proc stall {method code reads} $stall]
+
+    # A meter that catches its own errors sees the time limit again as a background
+    # error of its interpreter, which is kept out of the test output.
+    interp bgerror dmm list
+    interp alias {} meterReader dmm reader
+    return meterReader
+}
+
+proc timed {script} {
+    set started [clock milliseconds]
+    set failed [catch {uplevel 1 $script} message details]
+    set elapsed [expr {[clock milliseconds] - $started}]
+    set kind none
+    if {$failed} {
+        set kind [dict get $details -errorcode]
+    }
+    list $kind $message $elapsed
+}
+
+# Each stall ends by itself after 10 s, so that a time-out that does not work fails the
+# test instead of hanging the suite.
+foreach {name stall} {
+    wait  {after 10000 {set ::never 1}; vwait ::never}
+    sleep {after 10000}
+    loop  {set end [expr {[clock milliseconds] + 10000}]; while {[clock milliseconds] < $end} {}}
+    catch {set end [expr {[clock milliseconds] + 10000}]; while {[clock milliseconds] < $end} {catch {after 10 {set ::tick 1}; vwait ::tick}}}
+} {
+    test timeout-read-$name "a reading that never comes ($name) fails within the time-out at mid-scale" -body {
+        set reader [meter [format {if {$method eq "read" && $reads == 3} {%s}} $stall]]
+        lassign [timed {orgel_trim::trim $reader -timeout 0.3}] kind message elapsed
+        list $kind [string match "orgel_trim: no reading at code 01100 within the 0.3 s time-out.*untrimmed at mid-scale (10000).*" $message] \
+            [expr {$elapsed >= 300 && $elapsed < 2000}] [dmm eval set applied] [lindex [dmm eval set calls] end]
+    } -cleanup {
+        interp delete dmm
+    } -result {{ORGEL_TRIM TIMEOUT read 12 0.3} 1 1 16 {apply 16}}
+}
+
+test timeout-apply "a code change that never ends fails within the time-out" -body {
+    set reader [meter {if {$method eq "apply" && $code == 8} {after 10000}}]
+    lassign [timed {orgel_trim::trim $reader -timeout 0.3}] kind message elapsed
+    list $kind [string match "orgel_trim: apply of code 01000 did not return within the 0.3 s time-out.*untrimmed at mid-scale*" $message] \
+        [expr {$elapsed >= 300 && $elapsed < 2000}] [dmm eval set applied]
+} -cleanup {
+    interp delete dmm
+} -result {{ORGEL_TRIM TIMEOUT apply 8 0.3} 1 1 16}
+
+test timeout-restore "a meter that stops answering altogether fails within two time-outs" -body {
+    set reader [meter {if {$reads >= 3} {after 10000}}]
+    lassign [timed {orgel_trim::trim $reader -timeout 0.3}] kind message elapsed
+    list $kind [string match "*no reading at code 01100*Mid-scale could not be applied back (apply of code 10000 did not return within the 0.3 s time-out)*" $message] \
+        [expr {$elapsed >= 600 && $elapsed < 3000}]
+} -cleanup {
+    interp delete dmm
+} -result {{ORGEL_TRIM TIMEOUT read 12 0.3 RESTORE_FAILED} 1 1}
+
+test timeout-in-time "a slow meter inside the time-out trims, and its interpreter is left without a limit" -body {
+    set reader [meter {if {$method eq "read"} {after 50}}]
+    set result [orgel_trim::trim $reader -timeout 0.3]
+    list [dict get $result code] [dict get [interp limit dmm time] -seconds]
+} -cleanup {
+    interp delete dmm
+} -result {13 {}}
+
+test timeout-limit-kept "an earlier limit of the caller's own on the meter is kept" -body {
+    set reader [meter {}]
+    set until [expr {[clock seconds] + 600}]
+    interp limit dmm time -seconds $until
+    orgel_trim::trim $reader -timeout 0.3
+    expr {[dict get [interp limit dmm time] -seconds] == $until}
+} -cleanup {
+    interp delete dmm
+} -result 1
+
+test timeout-late "a reader in this interpreter that answers late is refused" -body {
+    fake::clear
+    lassign [timed {orgel_trim::trim {fake::reader {fake::slow 400 2 {fake::linear 0.002}}} -timeout 0.2}] kind message elapsed
+    list $kind [string match "orgel_trim: no reading at code 01000 within the 0.2 s time-out*" $message] \
+        [expr {$elapsed >= 400}] $fake::applied
+} -result {{ORGEL_TRIM TIMEOUT read 8 0.2} 1 1 16}
+
+test timeout-options "a time-out that is not a positive number is refused" -body {
+    list [lindex [failureOf {fake::linear 0} -timeout 0] 0] [lindex [failureOf {fake::linear 0} -timeout -1] 0] \
+        [lindex [failureOf {fake::linear 0} -timeout soon] 0] [llength $fake::calls] \
+        [dict get $orgel_trim::defaults -timeout]
+} -result {{ORGEL_TRIM USAGE} {ORGEL_TRIM USAGE} {ORGEL_TRIM USAGE} 0 5.0}
+
+# POWER-UP
+proc stampGap {from to} {
+    expr {[lindex $fake::stamps $to 1] - [lindex $fake::stamps $from 1]}
+}
+
+test powerup-wait "the power-up wait passes once, after hold and before the first code" -body {
+    trimWith {fake::linear 0.002} -powerup 0.2
+    list [lmap stamp [lrange $fake::stamps 0 3] {lindex $stamp 0}] \
+        [expr {[stampGap 0 1] >= 200000}] [expr {[stampGap 2 3] < 100000}] \
+        [expr {[stampGap 1 end] < 150000}]
+} -result {{hold apply read apply} 1 1 1}
+
+test powerup-default "by default the first code waits 1 ms after hold" -body {
+    trimWith {fake::linear 0.002}
+    list [dict get $orgel_trim::defaults -powerup] [expr {[stampGap 0 1] >= 1000}]
+} -result {0.001 1}
+
+test powerup-refused "a negative or garbled power-up time is refused before the reader is called" -body {
+    lmap value {-0.001 soon nan {} 1e999} {
+        set failure [failureOf {fake::linear 0} -powerup $value]
+        list [lindex $failure 0] [llength $fake::calls]
+    }
+} -result {{{ORGEL_TRIM USAGE} 0} {{ORGEL_TRIM USAGE} 0} {{ORGEL_TRIM USAGE} 0} {{ORGEL_TRIM USAGE} 0} {{ORGEL_TRIM USAGE} 0}}
 
 # NGSPICE READER
 proc spiceFolder {name} {
@@ -477,6 +623,56 @@ test reader-wrong-temperature "an op at another temperature than asked raises" -
     $reader close
     set answer
 } -result {ngspice ran op at 0.000000 C instead of 85 C}
+
+# NGSPICE THAT ENDS OR STOPS ANSWERING
+# A stand-in program answers the reader's commands as ngspice would, until the Nth op.
+proc standin {name lines args} {
+    global cases work
+    set folder [file join $work $name]
+    file mkdir $folder
+    set path [file join $folder deck.sp]
+    set channel [open $path w]
+    puts $channel "stand-in deck"
+    foreach line $lines {
+        puts $channel "* standin $line"
+    }
+    close $channel
+    orgel_trim::ngspice::start $path -directory $folder -program [file join $cases standin_ngspice.tcl] \
+        -log [file join $folder reader.log] {*}$args
+}
+
+test standin-trims "the stand-in answers a whole search" -body {
+    set reader [standin whole {{offset 0.002}}]
+    set result [orgel_trim::trim $reader -timeout 5]
+    $reader close
+    list [dict get $result code] [near [dict get $result residual] -0.00034 1e-9]
+} -result {13 1}
+
+test standin-exits "ngspice that ends in the middle of a search fails the trim at once" -body {
+    set reader [standin exits {{offset 0.002} {exit 3}}]
+    lassign [timed {orgel_trim::trim $reader -timeout 5}] kind message elapsed
+    set later [refusal {$reader read}]
+    catch {$reader close}
+    list [lrange $kind 0 1] [lindex $kind end] [expr {$elapsed < 2000}] \
+        [string match "orgel_trim: reader failed on \"read\": ngspice ended while answering \"op\"*Mid-scale could not be applied back*ngspice has already ended*" $message] \
+        $later
+} -result {{ORGEL_TRIM READER} RESTORE_FAILED 1 1 {ngspice has already ended}}
+
+test standin-silent "ngspice that stops answering is stopped at the reader's time-out" -body {
+    set reader [standin silent {{offset 0.002} {silent 3}} -timeout 0.5]
+    set id [dict get $orgel_trim::ngspice::sessions($reader) pid]
+    lassign [timed {orgel_trim::trim $reader -timeout 5}] kind message elapsed
+    after 100
+    set alive [file exists /proc/$id]
+    catch {$reader close}
+    list [lrange $kind 0 1] [expr {$elapsed >= 500 && $elapsed < 2000}] \
+        [string match "orgel_trim: reader failed on \"read\": ngspice did not answer \"op\" within 0.5 s and was stopped*Mid-scale could not be applied back*" $message] \
+        $alive
+} -result {{ORGEL_TRIM READER} 1 1 0}
+
+test standin-options "the ngspice reader refuses a time-out that is not a positive number" -body {
+    list [refusal {standin badtime {} -timeout 0}] [refusal {standin badword {} -timeout soon}]
+} -result {{-timeout needs a positive number of seconds, got "0"} {-timeout needs a positive number of seconds, got "soon"}}
 
 # TRIM BENCH ON THE STAND-IN
 proc header {folder seed celsius} {

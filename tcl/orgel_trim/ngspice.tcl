@@ -7,6 +7,7 @@ namespace eval ::orgel_trim::ngspice {
 
     variable serial 0
     variable sessions
+    variable wake
 
     variable defaults {
         -bits      {vt4 vt3 vt2 vt1 vt0}
@@ -17,6 +18,7 @@ namespace eval ::orgel_trim::ngspice {
         -log       {}
         -hold      {}
         -program   ngspice
+        -timeout   60
     }
 
     # ERROR LINES
@@ -64,6 +66,10 @@ proc ::orgel_trim::ngspice::start {deck args} {
     if {[llength [dict get $options -bits]] != 5} {
         return -code error "-bits needs the five bit sources, MSB first"
     }
+    set timeout [dict get $options -timeout]
+    if {![::orgel_trim::Finite $timeout] || $timeout <= 0} {
+        return -code error "-timeout needs a positive number of seconds, got \"$timeout\""
+    }
     set deck [file normalize $deck]
     if {![file readable $deck]} {
         return -code error "ngspice deck $deck can't be read"
@@ -86,7 +92,7 @@ proc ::orgel_trim::ngspice::start {deck args} {
     } finally {
         cd $here
     }
-    fconfigure $channel -buffering line -translation lf
+    fconfigure $channel -buffering line -translation lf -blocking 0
 
     set log {}
     if {[dict get $options -log] ne ""} {
@@ -95,8 +101,9 @@ proc ::orgel_trim::ngspice::start {deck args} {
     }
 
     set handle ::orgel_trim::ngspice::session[incr serial]
-    set sessions($handle) [dict create channel $channel log $log options $options \
-        mark 0 expected {} reported {} deck $deck]
+    set sessions($handle) [dict create channel $channel pid [pid $channel] log $log \
+        options $options mark 0 expected {} reported {} deck $deck \
+        ended "ngspice has already ended"]
     interp alias {} $handle {} ::orgel_trim::ngspice::Dispatch $handle
 
     try {
@@ -215,70 +222,124 @@ proc ::orgel_trim::ngspice::Send {handle args} {
     set channel [dict get $session channel]
     set log [dict get $session log]
     if {$channel eq ""} {
-        return -code error "ngspice has already ended"
+        return -code error [dict get $session ended]
     }
     dict incr sessions($handle) mark
     set mark "orgel_trim_mark_[dict get $sessions($handle) mark]"
+    set what [join $args {; }]
 
-    foreach command $args {
-        if {$log ne ""} {
-            puts $log "> $command"
-        }
-        puts $channel $command
-    }
-    puts $channel "echo $mark"
-
-    set lines {}
-    while true {
-        if {[gets $channel line] < 0} {
-            if {[eof $channel]} {
-                catch {close $channel}
-                dict set sessions($handle) channel {}
-                return -code error "ngspice ended while answering \"[join $args {; }]\": [join [lrange $lines end-5 end] { | }]"
+    # A write to a process that has ended shows up as the end of its output below.
+    catch {
+        foreach command $args {
+            if {$log ne ""} {
+                puts $log "> $command"
             }
-            continue
+            puts $channel $command
         }
-        if {$log ne ""} {
-            puts $log $line
-        }
-        if {$line eq $mark} {
-            break
-        }
-        if {[regexp {^ngspice \d+ -> } $line]} {
-            continue
-        }
-        lappend lines $line
+        puts $channel "echo $mark"
     }
 
+    set lines [Collect $handle $mark $what]
     foreach line $lines {
         foreach pattern $failures {
             if {[regexp -nocase -- $pattern $line]} {
-                return -code error "ngspice: [string trim $line] (after \"[join $args {; }]\")"
+                return -code error "ngspice: [string trim $line] (after \"$what\")"
             }
         }
     }
     return $lines
 }
 
+# Read the answer up to the mark, or up to the end of the output when the mark is
+# empty. The pipe is read without blocking and against the time-out, so a process
+# that hangs is stopped by its id instead of hanging the reader.
+proc ::orgel_trim::ngspice::Collect {handle mark what} {
+    variable sessions
+    variable wake
+
+    set channel [dict get $sessions($handle) channel]
+    set log [dict get $sessions($handle) log]
+    set timeout [dict get $sessions($handle) options -timeout]
+    set wait [expr {int(ceil($timeout * 1e3))}]
+    set deadline [expr {[clock milliseconds] + $wait}]
+    set signal [namespace current]::wake($handle)
+
+    set $signal {}
+    fileevent $channel readable [list set $signal readable]
+    set timer [after $wait [list set $signal late]]
+    set lines {}
+    try {
+        while true {
+            if {[gets $channel line] >= 0} {
+                if {$log ne ""} {
+                    puts $log $line
+                }
+                if {$mark ne "" && $line eq $mark} {
+                    return $lines
+                }
+                if {![regexp {^ngspice \d+ -> } $line]} {
+                    lappend lines $line
+                }
+                continue
+            }
+            if {[eof $channel]} {
+                if {$mark eq ""} {
+                    return $lines
+                }
+                End $handle 0 "ngspice has already ended"
+                return -code error "ngspice ended while answering \"$what\": [join [lrange $lines end-5 end] { | }]"
+            }
+            if {[set $signal] eq "late" || [clock milliseconds] >= $deadline} {
+                set text "ngspice did not answer \"$what\" within $timeout s and was stopped"
+                End $handle 1 $text
+                return -code error $text
+            }
+            vwait $signal
+        }
+    } finally {
+        after cancel $timer
+        if {[dict get $sessions($handle) channel] ne ""} {
+            fileevent $channel readable {}
+        }
+        unset -nocomplain $signal
+    }
+}
+
+# A stopped process is waited for, so that it leaves no zombie. One whose output
+# ended is not, because it could still hang on its way out.
+proc ::orgel_trim::ngspice::End {handle stop reason} {
+    variable sessions
+
+    set channel [dict get $sessions($handle) channel]
+    if {$stop} {
+        foreach id [dict get $sessions($handle) pid] {
+            catch {exec kill -KILL $id}
+        }
+        catch {fconfigure $channel -blocking 1}
+    }
+    catch {close $channel}
+    dict set sessions($handle) channel {}
+    dict set sessions($handle) ended $reason
+}
+
 proc ::orgel_trim::ngspice::Close {handle} {
     variable sessions
 
     set channel [dict get $sessions($handle) channel]
-    set log [dict get $sessions($handle) log]
     set status {}
     if {$channel ne ""} {
         catch {puts $channel quit}
-        catch {
-            while {[gets $channel line] >= 0} {
-                if {$log ne ""} {
-                    puts $log $line
-                }
+        if {[catch {Collect $handle {} quit} problem]} {
+            set status $problem
+        } else {
+            # The output has ended, so the process is quitting and close can wait for it.
+            fconfigure $channel -blocking 1
+            if {[catch {close $channel} problem]} {
+                set status $problem
             }
         }
-        if {[catch {close $channel} problem]} {
-            set status $problem
-        }
     }
+    set log [dict get $sessions($handle) log]
     if {$log ne ""} {
         close $log
     }

@@ -5,11 +5,13 @@ namespace eval ::orgel_trim {
     namespace export trim
 
     variable defaults {
-        -vref   0.45
-        -vss    0.0
-        -vdd    1.2
-        -step   0.0008
-        -settle 0.0
+        -vref    0.45
+        -vss     0.0
+        -vdd     1.2
+        -step    0.0008
+        -settle  0.0
+        -powerup 0.001
+        -timeout 5.0
     }
     variable midscale 16
     variable codes 32
@@ -25,10 +27,15 @@ proc ::orgel_trim::trim {reader args} {
     set options [Options $args]
     set vref [dict get $options -vref]
     set step [dict get $options -step]
+    set timeout [dict get $options -timeout]
     set readings {}
 
     try {
-        Ask $reader hold
+        Ask $reader $timeout {} hold
+
+        # OUT settles slowly after power-up, because about 1 pC must pass through the
+        # saturated pseudo-resistor, so the first reading waits once for it.
+        Wait [dict get $options -powerup]
 
         # SUCCESSIVE APPROXIMATION, MSB FIRST
         set code 0
@@ -58,9 +65,9 @@ proc ::orgel_trim::trim {reader args} {
         set volts [Measure $reader $kept $options]
         lappend readings [list $kept $volts]
     } trap {ORGEL_TRIM} {message details} {
-        Untrimmed $reader $message [dict get $details -errorcode]
+        Untrimmed $reader $timeout $message [dict get $details -errorcode]
     } on error {message details} {
-        Untrimmed $reader $message [dict get $details -errorcode]
+        Untrimmed $reader $timeout $message [dict get $details -errorcode]
     }
 
     set result [dict create \
@@ -72,7 +79,7 @@ proc ::orgel_trim::trim {reader args} {
     if {abs($volts - $vref) > $step} {
         set text [format "verified residual of %.3f mV at code %s is above the %.3f mV step" \
             [expr {($volts - $vref) * 1e3}] [format %05b $kept] [expr {$step * 1e3}]]
-        Untrimmed $reader $text [list ORGEL_TRIM VERIFY $result]
+        Untrimmed $reader $timeout $text [list ORGEL_TRIM VERIFY $result]
     }
     return $result
 }
@@ -99,9 +106,13 @@ proc ::orgel_trim::Options {given} {
             return -code error -errorcode {ORGEL_TRIM USAGE} \
                 "the reference ${-vref} V must lie between the supply bounds ${-vss} V and ${-vdd} V"
         }
-        if {${-step} <= 0 || ${-settle} < 0} {
+        if {${-step} <= 0 || ${-timeout} <= 0} {
             return -code error -errorcode {ORGEL_TRIM USAGE} \
-                "the step must be positive and the settling wait must not be negative"
+                "the step and the time-out must be positive"
+        }
+        if {${-settle} < 0 || ${-powerup} < 0} {
+            return -code error -errorcode {ORGEL_TRIM USAGE} \
+                "the settling and power-up waits must not be negative"
         }
     }
     return $options
@@ -119,26 +130,76 @@ proc ::orgel_trim::Neighbours {code} {
     return $found
 }
 
-proc ::orgel_trim::Ask {reader args} {
+# A reader that is an alias into a child interpreter runs under a time limit on that
+# interpreter, which stops a wait, a sleep or a loop inside it. Tcl can't stop a reader
+# that runs in this interpreter, so its answer is refused when it comes too late.
+proc ::orgel_trim::Ask {reader timeout code args} {
+    set started [clock milliseconds]
+    set deadline [expr {$started + int(ceil($timeout * 1e3))}]
+    set child [Child [lindex $reader 0]]
+    if {$child ne ""} {
+        set saved [interp limit $child time]
+        set earlier [dict get $saved -seconds]
+        if {$earlier eq "" || $earlier * 1000 + [dict get $saved -milliseconds] > $deadline} {
+            interp limit $child time -seconds [expr {$deadline / 1000}] \
+                -milliseconds [expr {$deadline % 1000}]
+        }
+    }
     try {
-        return [{*}$reader {*}$args]
-    } on error {message} {
-        return -code error -errorcode [list ORGEL_TRIM READER $message] \
-            "reader failed on \"$args\": $message"
+        set failed [catch {{*}$reader {*}$args} answer]
+    } finally {
+        if {$child ne "" && [interp exists $child]} {
+            interp limit $child time -seconds [dict get $saved -seconds] \
+                -milliseconds [dict get $saved -milliseconds]
+        }
+    }
+
+    set stopped [expr {$child ne "" && $failed && [string match "*limit exceeded*" $answer]}]
+    if {$stopped || [clock milliseconds] >= $deadline} {
+        set limit "the [format %g $timeout] s time-out"
+        set bits $code
+        if {$code ne ""} {
+            set bits [format %05b $code]
+        }
+        switch -- [lindex $args 0] {
+            read    {set text "no reading at code $bits within $limit"}
+            apply   {set text "apply of code $bits did not return within $limit"}
+            default {set text "[lindex $args 0] did not return within $limit"}
+        }
+        return -code error -errorcode [list ORGEL_TRIM TIMEOUT [lindex $args 0] $code $timeout] $text
+    }
+    if {$failed} {
+        return -code error -errorcode [list ORGEL_TRIM READER $answer] \
+            "reader failed on \"$args\": $answer"
+    }
+    return $answer
+}
+
+# The child interpreter behind an alias, or nothing for any other command.
+proc ::orgel_trim::Child {command} {
+    foreach name [list $command [string trimleft $command :]] {
+        if {![catch {interp target {} $name} child]} {
+            return $child
+        }
+    }
+    return
+}
+
+proc ::orgel_trim::Wait {seconds} {
+    if {$seconds > 0} {
+        after [expr {int(ceil($seconds * 1e3))}]
     }
 }
 
 proc ::orgel_trim::Measure {reader code options} {
-    Ask $reader apply $code
+    set timeout [dict get $options -timeout]
+    Ask $reader $timeout $code apply $code
 
     # The tester waits six R C2 after each code change, because OUT jumps and then
     # settles with the pseudo-resistor. In ngspice every reading is an operating point.
-    set settle [dict get $options -settle]
-    if {$settle > 0} {
-        after [expr {int(ceil($settle * 1e3))}]
-    }
+    Wait [dict get $options -settle]
 
-    return [Volts [Ask $reader read] $code $options]
+    return [Volts [Ask $reader $timeout $code read] $code $options]
 }
 
 proc ::orgel_trim::Volts {raw code options} {
@@ -169,11 +230,11 @@ proc ::orgel_trim::Finite {text} {
 
 # Every failure puts mid-scale back, so that a half-searched code is never left
 # in the register as if it were a result.
-proc ::orgel_trim::Untrimmed {reader message errorcode} {
+proc ::orgel_trim::Untrimmed {reader timeout message errorcode} {
     variable midscale
     set message "orgel_trim: $message"
     try {
-        {*}$reader apply $midscale
+        Ask $reader $timeout $midscale apply $midscale
         append message ". The die is left untrimmed at mid-scale ([format %05b $midscale])."
     } on error {problem} {
         append message ". Mid-scale could not be applied back ($problem), so the register holds an unknown code."
