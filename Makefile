@@ -1,6 +1,7 @@
 CELLS    := orgel_bias orgel_stage1 orgel_stage2 orgel_comp orgel_trimdac orgel_feedback
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/orgel_trim.toml
+CONFIGS  := signoff/orgel_trim.toml signoff/orgel_core.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 TYPICAL  := tone ac loop step noise supply psrr trimdac feedback powerup
 
@@ -17,7 +18,7 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@ && grep -q '^\*\*\.subckt $*' $@
 
 # every bench runs even after a miss, and the make fails at the end if any missed or broke
-typical: netlists
+typical: netlists layout
 	@missed=""; \
 	for bench in $(TYPICAL); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || missed="$$missed $$bench"; done; \
 	if [ -n "$$missed" ]; then echo "missed or failed at tt:$$missed"; exit 1; fi
@@ -35,8 +36,47 @@ JOBS     ?= 8
 crossings: netlists
 	tclsh benches/crossings.tcl $(JOBS)
 
-check: netlists test
-	signoff run -j $(JOBS) $(CONFIG)
+# Every configuration runs, each into its own log, whose last line is its verdict.
+check: netlists layout test
+	@mkdir -p build/check
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    log=build/check/$$(basename $$config .toml).log; \
+	    signoff run -j $(JOBS) $$config > $$log 2>&1 || status=1; \
+	    cat $$log; \
+	done; \
+	exit $$status
+
+# LAYOUT
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN    := orgel_bias orgel_stage1 orgel_stage2 orgel_comp orgel_trimdac
+
+.PHONY: layout
+
+# The schematic of the drawn core for LVS: the leaves, then the core.
+# xschem comments out each leaf's .subckt and .ends and closes it with .end,
+# so those lines are restored and dropped to give a plain SPICE file.
+build/netlist/orgel_core.spice: $(DRAWN:%=build/netlist/%.spice) spice/orgel_core.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $^ > $@
+	@test $$(grep -c '^\.subckt ' $@) -eq 6
+
+# magic can end with 0 when the script never ran, so the GDS must be a new one
+layout: netlists build/netlist/orgel_core.spice
+	@mkdir -p build/gds
+	rm -f build/gds/orgel_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/orgel_core.tcl < /dev/null
+	test -s build/gds/orgel_core.gds
 
 clean:
 	rm -rf build spec
+
+# KIT RULES
+# The tests of the rule script draw their layouts under build at test time.
+RULES_PYTHON := $(or $(PYTHON_EXE),python3)
+
+.PHONY: test-rules
+
+test: test-rules
+
+test-rules:
+	$(RULES_PYTHON) tests/test_rules.py

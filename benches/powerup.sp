@@ -10,7 +10,11 @@ RS vins in 500
 * UNIT PROBE
 * A unit-sized PMOS outside the macro takes the DAC units' gate voltage, so its drain
 * current is the unit current without mismatch. Its drain sits near LEGA and OUT1.
-BPLINE pline_copy 0 V = v(xdut.xcore.xdac.pline)
+* The schematic names the gate line xdac.pline and the extracted core xdac_pline, so
+* each name gets a 1e15 ohm path to ground and the absent one reads 0 V.
+RPLINE1 xdut.xcore.xdac.pline 0 1e15
+RPLINE2 xdut.xcore.xdac_pline 0 1e15
+BPLINE pline_copy 0 V = v(xdut.xcore.xdac.pline) + v(xdut.xcore.xdac_pline)
 XUNIT unit_drain pline_copy vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 m=1
 VPROBE unit_drain 0 dc 0.4
 
@@ -24,6 +28,12 @@ set unit_dc = "$&unit_op"
 tran 20n 250u 0 50n
 let out_settled = $out_dc
 let unit_settled = $unit_dc
+
+* a probe that found no gate line copies VDD and reads only leakage
+if unit_settled < 50e-9
+  echo "Error: the unit probe reads below 50 nA at the operating point"
+  quit 1
+end
 .endc
 .include measure/powerup.inc
 .end

@@ -124,9 +124,10 @@ carries and the test or run that covers it. Where a run is named, it is a bench 
      - serious
      - Range and step over the mismatch seeds are rows of the project's own. The span is
        judged there, since the range of a die also carries its untrimmed offset. The
-       replica is one M1 instance a side, which is not enough (design notes).
+       replica now has four times the area of one M1 instance a side and dV is doubled,
+       which is still not enough. Three attempts are recorded in the design notes.
      - rows trim_span_mismatch and trim_step_mismatch on the trimdac bench over 20 seeds,
-       both still missed and listed in ``signoff/pending``
+       both still missed, listed in ``signoff/pending`` with their three attempts
    * - S3
      - The trim lives only in the register's flip-flops and is lost at every reset or
        power-down.
@@ -135,3 +136,19 @@ carries and the test or run that covers it. Where a run is named, it is a bench 
        memory and load it after every reset (README and ``doc/trim.rst``).
      - ``tests/trim.test`` (the returned code); reset and reload on the register are not
        built yet
+   * - R7
+     - After power-up, OUT settles through the saturated pseudo-resistor later than the
+       tester's first reading, so a good die can be rejected. The DAC's mirror loop also
+       rested once at zero current in a power-up run at ss_1v14_0c.
+     - serious
+     - The procedure waits a power-up time (``-powerup``, 1 ms by default) before its first
+       reading, against 146 us, the longest settling found (ss_1v14_0c).
+     - power-up bench at every corner, rows powerup_out_settle (200 us or less) and
+       powerup_unit_current (unit current within 1%), run on the extracted core; the
+       ``-powerup`` tests in ``tests/trim.test``; ``make crossings``
+   * - m15
+     - The extracted core makes the long benches slower, and the model bench will run two
+       tones a corner.
+     - minor
+     - One extracted tone run was timed at tt before the model: 3 min 40 s on one core.
+     - design run of the tone bench on the extracted core

@@ -2,8 +2,8 @@
 * Reads v(out) and i(vprobe) from the transient, against out_settled (V) and
 * unit_settled (A) from the operating point at full supply.
 .control
-if unit_settled = 0
-  echo "Error: powerup measure has no settled unit current"
+if unit_settled <= 0
+  echo "Error: powerup measure needs a positive settled unit current"
   quit 1
 end
 
