@@ -51,7 +51,7 @@ check: netlists layout test
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN    := orgel_bias orgel_stage1 orgel_stage2 orgel_comp orgel_trimdac
 
-.PHONY: layout
+.PHONY: layout layout-png
 
 # The schematic of the drawn core for LVS: the leaves, then the core.
 # xschem comments out each leaf's .subckt and .ends and closes it with .end,
@@ -59,6 +59,12 @@ DRAWN    := orgel_bias orgel_stage1 orgel_stage2 orgel_comp orgel_trimdac
 build/netlist/orgel_core.spice: $(DRAWN:%=build/netlist/%.spice) spice/orgel_core.spice
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $^ > $@
 	@test $$(grep -c '^\.subckt ' $@) -eq 6
+
+# the committed picture of the layout, drawn again from a fresh GDS
+layout-png: layout
+	klayout -zz -r layout/render.py -rd gds=build/gds/orgel_core.gds -rd png=doc/orgel_core_layout.png \
+	    -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+	test -s doc/orgel_core_layout.png
 
 # magic can end with 0 when the script never ran, so the GDS must be a new one
 layout: netlists build/netlist/orgel_core.spice

@@ -111,6 +111,69 @@ attempts below).
   affected. A trimmed correction moves by 3% of itself, about 0.06 mV at 2 mV. Cascoding
   the replica drains would remove it but is short of headroom.
 
+Drawn core
+----------
+
+The core is drawn by ``layout/orgel_core.tcl`` (see ``doc/layout.rst``). Failures met while
+drawing it:
+
+- The generator's gate contacts on the 0.15 um MFILTER broke M1.b, M2.b and M1.d. Fix: one
+  gate contact in the middle and source and drain metal drawn by the script.
+- Pads of short gates and narrow devices fell below the 0.144 um2 minimum area of Metal2.
+  Fix: larger pads.
+- The kit's cap_cmim generator stops at 30 um a side, and four smaller capacitors would not
+  match CFILTER's area and perimeter in LVS. Fix: ``wmax 60 lmax 60`` for one 57.7 um
+  capacitor, which passes DRC.
+- Magic writes rppd without EXTBlock (111/0). Fix: the top script adds it over each
+  resistor in the written GDS.
+- Two Metal3 lines 0.04 um apart made Magic's netlist writer spin for over ten minutes in
+  an LVS run, rather than fail. Fix: the spacing, and LVS is run on each block alone first.
+- The kit's inverters came out empty until the standard-cell GDS was read with
+  ``gds readonly true`` before the DAC was drawn.
+- Magic ends with status 0 after a script error. Fix: the top script ends Magic with
+  status 1 on any Tcl error, and ``make layout`` deletes the old GDS and checks that a new
+  one was written.
+
+Extraction changed little. The worst figures of the five extracted rows, from the
+schematic with estimated wire loads (``make check`` on 47a0bfa) and from the extracted core
+with the feedback network's schematic (``make check`` on ca554e0):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic
+     - Extracted
+     - Corner
+   * - closed_loop_bw (MHz)
+     - 29.5
+     - 30.25
+     - ss_1v14_85c
+   * - phase_margin (deg)
+     - 73.3
+     - 71.5
+     - ff_1v26_85c
+   * - slew_rise, slew_fall (V/us)
+     - 33.0, 34.6
+     - 32.9, 35.1
+     - ss_1v14_85c
+   * - thd (dBc)
+     - -67.2
+     - -67.2
+     - ss_1v14_85c
+   * - output_noise (uVrms)
+     - 214.6
+     - 214.8
+     - ff_1v26_85c
+
+The phase margin at ff_1v26_85c fell by 1.8 deg. INN carries 25 fF of extracted wiring,
+mostly to TAIL under the pair's gates, against the 5 fF estimated in the schematic, and
+that capacitance lowers the feedback factor. The output noise keeps its 14% margin. signoff
+labels these rows "on the schematic", because the feedback network in the same benches
+stays a schematic. The mismatch figures moved (untrimmed offset sigma 2.3 mV instead of
+2.5 mV, span down to 23.48 mV, steps up to 0.883 mV), because the extracted netlist holds
+other devices, M3 and M4 in two halves each among them, and so other mismatch draws.
+
 Crossings of the ranges
 -----------------------
 

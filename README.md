@@ -6,7 +6,8 @@ amplifier with a closed-loop gain of 2 and 18 MHz or more of bandwidth, which dr
 DAC in the first-stage load puts the output's DC level on the 0.45 V reference on the
 tester. The DAC's unit current comes from a replica of the input pair driven by VREF and a
 resistor fraction of VREF below it, so the trim step is a resistor ratio times VREF at
-every process and temperature.
+every process and temperature. The core (bias, both stages, the compensation and the DAC)
+is drawn by a Magic script, and every row runs on its extraction.
 
 
 ## Block diagram
@@ -34,68 +35,88 @@ every process and temperature.
 | orgel_comp | xschem | VDD VSS OUT1 OUT |
 | orgel_trimdac | xschem, typed out by `xschem/orgel_trimdac.tcl` | VDD VSS PBIAS VREF T4 T3 T2 T1 T0 LEGA OUT1 |
 | orgel_feedback | xschem | VDD VSS IN INN OUT IPR |
-| orgel_core | SPICE, `spice/orgel_core.spice` | VDD VSS IBIAS VREF INN OUT T4 T3 T2 T1 T0 IPR |
+| orgel_core | SPICE, `spice/orgel_core.spice`, drawn by `layout/orgel_core.tcl` | VDD VSS IBIAS VREF INN OUT T4 T3 T2 T1 T0 IPR |
 | orgel_trim | SPICE, `spice/orgel_trim.spice` | VDD VSS IBIAS VREF IN OUT T4 T3 T2 T1 T0 |
 
-The trim register (orgel_trim_ctrl), the real-number model and the drawn core are not
-built yet. They are listed in `signoff/pending`.
+The trim register (orgel_trim_ctrl) and the real-number model are not built yet. They are
+listed in `signoff/pending`. `doc/layout.rst` describes the drawn core, its floorplan and
+its matching.
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists with estimated wire loads),
-simulated by `signoff run signoff/orgel_trim.toml` inside `make check` on a clean clone of
-commit 47a0bfa. The worst corner is named. Benches drive IN from 500 ohm, load OUT with
-2 pF, take IBIAS from a 10 uA bench source and VREF from 0.45 V through 1 kohm with 100 pF,
-and drive the code bits through kit buffers (code 10000 unless stated).
+The figures below come from `make check` on commit ca554e0 (`signoff run` on
+`signoff/orgel_trim.toml` and `signoff/orgel_core.toml`). Source "extraction" means the
+drawn core extracted by Magic (capacitance only) with the feedback network's schematic,
+which keeps its estimated wire loads. signoff prints such rows as "on the schematic",
+because a schematic cell takes part. The worst corner is named. Benches drive IN from
+500 ohm, load OUT with 2 pF, take IBIAS from a 10 uA bench source and VREF from 0.45 V
+through 1 kohm with 100 pF, and drive the code bits through kit buffers (code 10000 unless
+stated).
 
-| Row | Limit | Worst figure | At | Bench |
-|---|---|---|---|---|
-| gain_typical | -2.04 to -1.96 V/V | -1.987 | tt | tone |
-| gain | -2.04 to -1.96 V/V | -1.987 (range -1.998 to -1.987) | ss_1v14_85c | tone |
-| closed_loop_bw | 18 MHz or more | 29.5 MHz | ss_1v14_85c | ac |
-| phase_margin | 60 deg or more | 73.3 deg | ff_1v26_85c | loop |
-| slew_rise | 25 V/us or more | 33.0 V/us | ss_1v14_85c | step |
-| slew_fall | 25 V/us or more | 34.6 V/us | ss_1v14_85c | step |
-| thd | -55 dBc or better | -67.2 dBc | ss_1v14_85c | tone |
-| output_noise | 250 uVrms or less | 214.6 uVrms | ff_1v26_85c | noise |
-| trimmed_offset | within 1.5 mV | -0.46 mV (20 seeds, 0 and 85 C) | tt, 0 C | trim |
-| untrimmed_offset_sigma | reported | 2.51 mV | tt | trim |
-| supply_current | 0.6 mA or less | 0.351 mA | tt | supply |
-| trim_range_low | -12 mV or below | -12.08 mV | ss, 27 C, 1.2 V | trimdac |
-| trim_range_high | 12 mV or above | 12.07 mV | ff, 27 C, 1.2 V | trimdac |
-| trim_step | 0.8 mV or less | 0.795 mV | ff, 27 C, 1.2 V | trimdac |
-| thd_typical (stretch) | -65 dBc or better | -69.0 dBc | tt | tone |
-| psrr (stretch) | 40 dB or more | 39.8 dB (missed) | ss_1v14_0c | psrr |
+| Row | Limit | Worst figure | At | Bench | Source |
+|---|---|---|---|---|---|
+| gain_typical | -2.04 to -1.96 V/V | -1.987 | tt | tone | extraction |
+| gain | -2.04 to -1.96 V/V | -1.987 (range -1.998 to -1.987) | ss_1v14_85c | tone | extraction |
+| closed_loop_bw | 18 MHz or more | 30.25 MHz | ss_1v14_85c | ac | extraction |
+| phase_margin | 60 deg or more | 71.5 deg | ff_1v26_85c | loop | extraction |
+| slew_rise | 25 V/us or more | 32.9 V/us | ss_1v14_85c | step | extraction |
+| slew_fall | 25 V/us or more | 35.1 V/us | ss_1v14_85c | step | extraction |
+| thd | -55 dBc or better | -67.2 dBc | ss_1v14_85c | tone | extraction |
+| output_noise | 250 uVrms or less | 214.8 uVrms | ff_1v26_85c | noise | extraction |
+| trimmed_offset | within 1.5 mV | -0.44 mV (20 seeds, 0 and 85 C) | tt, 85 C | trim | extraction |
+| untrimmed_offset_sigma | reported | 2.27 mV | tt | trim | extraction |
+| supply_current | 0.6 mA or less | 0.353 mA | tt | supply | extraction |
+| trim_range_low | -12 mV or below | -12.09 mV | ss_1v14_0c at 27 C, 1.2 V | trimdac | extraction |
+| trim_range_high | 12 mV or above | 12.08 mV | ff_1v26_85c at 27 C, 1.2 V | trimdac | extraction |
+| trim_step | 0.8 mV or less | 0.795 mV | ff_1v26_85c at 27 C, 1.2 V | trimdac | extraction |
+| thd_typical (stretch) | -65 dBc or better | -69.1 dBc | tt | tone | extraction |
+| psrr (stretch) | 40 dB or more | 39.98 dB (missed) | ss_1v14_0c | psrr | extraction |
 
 Rows of the project's own, from the same run:
 
-| Row | Limit | Worst figure | At | Bench |
-|---|---|---|---|---|
-| tone_dc_shift | within 1 mV | 0.116 mV | tt | tone |
-| tone_dc_settle | within 1 mV | -0.270 mV | ff_1v26_85c | tone |
-| pseudo_resistor_ig_r | 0.3 mV or less | 0.217 mV | ff_1v26_85c | feedback |
-| pseudo_resistor_odd | 30% or less | 23.6% | ss_1v14_0c | feedback |
-| trim_span_mismatch | 24 mV or more | 22.1 mV (missed, 20 seeds) | tt, 27 C | trimdac |
-| trim_step_mismatch | 0.8 mV or less | 0.918 mV (missed, 20 seeds) | tt, 27 C | trimdac |
+| Row | Limit | Worst figure | At | Bench | Source |
+|---|---|---|---|---|---|
+| tone_dc_shift | within 1 mV | 0.116 mV | tt | tone | extraction |
+| tone_dc_settle | within 1 mV | -0.267 mV | ff_1v26_85c | tone | extraction |
+| pseudo_resistor_ig_r | 0.3 mV or less | 0.217 mV | ff_1v26_85c | feedback | schematic (feedback) |
+| pseudo_resistor_ig_r_cold | 0.3 mV or less | 0.468 mV (missed) | ff, 1.26 V, 0 C | feedback | schematic (feedback) |
+| pseudo_resistor_odd | 30% or less | 23.6% | ss_1v14_0c | feedback | schematic (feedback) |
+| powerup_out_settle | 200 us or less | 146.8 us | ss_1v14_0c | powerup | extraction |
+| powerup_unit_current | 0.99 to 1.01 | 1.000 | every corner | powerup | extraction |
+| trim_span_mismatch | 24 mV or more | 23.48 mV (missed, 20 seeds) | tt, 27 C | trimdac | extraction |
+| trim_step_mismatch | 0.8 mV or less | 0.883 mV (missed, 20 seeds) | tt, 27 C | trimdac | extraction |
+| core_dc_gain (orgel_core alone) | 46 dB or more | 51.6 dB | ff_1v26_85c | core | extraction |
+| lu_b_tie_distance | 20 um or less | 9.33 um | layout | rules | layout |
+| wide-metal spacing, Metal1 to Metal5 | no violation | 0 | layout | rules | layout |
 
-The two mismatch rows miss because the replica pair's own offset (0.9 mV sigma against
-12.5 mV of dV) scales every unit current. They stay open in `signoff/pending`, and
-`doc/design_notes.rst` has the analysis.
+The core passes the kit's DRC deck with zero errors and matches its schematic in LVS
+(`signoff/orgel_core.toml`). The two mismatch rows are out of reach after three recorded
+attempts (`doc/attempts/`, and the design notes), and the cold fast case of Ig R is kept
+as a row. All three stay open in `signoff/pending` with their reasons. The crossings of
+the ranges, run once outside CI with `make crossings`, are in `doc/design_notes.rst`.
 
 ## Trim
 
 The tester runs the Tcl package in `tcl/orgel_trim` (`package require orgel_trim`). It
-holds IN at the reference, searches the five bits MSB first at 27 C and 1.2 V, keeps the
-closest of the found code and its neighbours, and verifies. The procedure returns the code
+holds IN at the reference, waits a power-up time (1 ms by default, against 147 us of
+settling at worst in the power-up bench), searches the five bits MSB first at 27 C and
+1.2 V, keeps the closest of the found code and its neighbours, and verifies. A reading that
+does not arrive within the reader time-out fails the trim like a garbled one. The procedure returns the code
 of each die. The trim lives only in the register's flip-flops, so the chip must store the
 code in non-volatile memory and load it after every reset. `doc/trim.rst` describes the
 procedure, its reader protocol and its errors.
 
 ## Commands
 
-    make          # netlists every schematic and runs the benches at the typical corner, without mismatch
-    make check    # what CI runs: the tests, then signoff run on signoff/orgel_trim.toml
+    make             # netlists, draws the core and runs the benches at the typical corner, without mismatch
+    make layout      # draws the core into build/gds/orgel_core.gds
+    make layout-png  # renders doc/orgel_core_layout.png from a fresh GDS
+    make crossings   # once, outside CI: short benches at the crossings of the ranges
+    make check       # what CI runs: the tests, then signoff run on each configuration in signoff/
 
-The project needs the sign-off command `signoff`, which is installed on the build machine
-and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS`
-is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
+The project needs these tools of the build machine, which are not part of this
+repository: the sign-off command `signoff`, ngspice, xschem, Magic, KLayout and a Python
+with the klayout module (`$PYTHON_EXE`, else `python3`) for the rule script. The last line
+of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is on `signoff/pending`. CI judges the verdict of each
+configuration from its own log in `build/check/`.
