@@ -86,3 +86,18 @@ test: test-rules
 
 test-rules:
 	$(RULES_PYTHON) tests/test_rules.py
+
+# LOGIC AND MODEL
+.PHONY: lint
+
+test: lint
+
+lint:
+	verilator --lint-only -Wall rtl/orgel_trim_ctrl.sv
+
+# DATASHEET
+.PHONY: plots
+
+# once, outside CI: the datasheet's curves from fresh runs at the CI corners
+plots: netlists layout
+	tclsh doc/plots/datasheet.tcl

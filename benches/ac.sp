@@ -10,6 +10,13 @@ RS vins in 500
 .control
 save v(out) v(vins)
 ac dec 40 100k 1g
+
+* response for the datasheet's plot, in the run folder
+set wr_singlescale
+set wr_vecnames
+let response_db = db(v(out) / v(vins))
+let response_deg = 180 / pi * cph(v(out) / v(vins))
+wrdata response.txt response_db response_deg
 .endc
 .include measure/ac.inc
 .end

@@ -12,5 +12,10 @@ noise v(out) VIN dec 40 100k 20meg 1
 let onoise_uvrms = 1e6 * onoise_total
 let inoise_uvrms = 1e6 * inoise_total
 print onoise_uvrms inoise_uvrms
+
+* density for the datasheet's plot, in the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt noise1.onoise_spectrum noise1.inoise_spectrum
 .endc
 .end

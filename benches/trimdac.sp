@@ -40,6 +40,12 @@ while $code < 32
   let next = $code + 1
   set code = "$&next"
 end
+
+* offset against code for the datasheet's plot, in the run folder
+let codes = vector(32)
+setscale codes
+set wr_vecnames
+wrdata offset_code.txt vos
 .endc
 .include measure/trimdac.inc
 .end
