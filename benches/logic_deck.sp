@@ -1,0 +1,40 @@
+orgel_trim logic bench: OUT at rest for each of the 32 codes
+.include "@HEADER@"
+.include "@NETLIST@"
+.include "@LEVELS@"
+.include "@STDCELLS@"
+
+* SUPPLY AND BIAS
+vdd vdd 0 dc {vdd}
+iib vdd ibias dc 10u
+
+* REFERENCE AND INPUT
+vvref vrefsource 0 dc @VREF@
+rvref vrefsource vref 1k
+cvref vref 0 100p
+vin insource 0 dc @VREF@
+rin insource in 500
+
+* AMPLIFIER AND ADC LOAD
+xdut vdd 0 ibias vref in out t4 t3 t2 t1 t0 orgel_trim
+cload out 0 2p
+
+* CODE BITS
+xb4 t4 t4s vdd 0 sg13g2_buf_1
+xb3 t3 t3s vdd 0 sg13g2_buf_1
+xb2 t2 t2s vdd 0 sg13g2_buf_1
+xb1 t1 t1s vdd 0 sg13g2_buf_1
+xb0 t0 t0s vdd 0 sg13g2_buf_1
+vt4 t4s 0 dc 0
+vt3 t3s 0 dc 0
+vt2 t2s 0 dc 0
+vt1 t1s 0 dc 0
+vt0 t0s 0 dc 0
+
+* CODE SWEEP
+* The bits move by alter and the circuit is never reset, so every code is read on one die.
+.control
+save v(out)
+@SWEEP@
+.endc
+.end

@@ -1,0 +1,67 @@
+orgel_trim model bench: closed-loop response, noise and offset against code
+.include "@HEADER@"
+.include "@NETLIST@"
+@LEVELS@
+.include "@STDCELLS@"
+.options reltol=1e-4 method=gear
+
+VDD vdd 0 dc {vdd}
+.include "@SOURCES@"
+XDUT vdd 0 ibias vref in out t4 t3 t2 t1 t0 orgel_trim
+
+* The source resistor is kept silent, because the model carries the amplifier's own noise.
+VIN vins 0 dc 0.45 ac 1
+RS vins in 500 noisy=0
+
+.control
+save v(out) v(in) v(vins)
+ac dec 40 100k 1g
+.endc
+.include "@MEASURE@/ac.inc"
+
+* RESPONSE FROM IN
+* The model's input is IN, after the source resistor, so its gain and pole are taken from there.
+.control
+let response_in = db(v(out) / v(in))
+let phase_in = cph(v(out) / v(in))
+meas ac gain_in_db find response_in at=1e6
+meas ac phase_in_1m find phase_in at=1e6
+let level_in = gain_in_db - 3
+meas ac bw_in_hz when response_in=$&level_in cross=last
+print gain_in_db phase_in_1m bw_in_hz
+
+* NOISE
+* A save list of node voltages leaves noise with nothing to keep.
+save all
+noise v(out) VIN dec 40 100k 20meg 1
+print onoise_total
+
+* OFFSET AGAINST CODE
+* The bits move by alter and the circuit is never reset, so that every code is read on one die.
+op
+let supply = v(vdd)
+set high = "$&supply"
+let vref_source = v(vrefs)
+print vref_source
+destroy $curplot
+set code = 0
+while $code < 32
+  let level4 = floor($code / 16) * $high
+  let level3 = (floor($code / 8) - 2 * floor($code / 16)) * $high
+  let level2 = (floor($code / 4) - 2 * floor($code / 8)) * $high
+  let level1 = (floor($code / 2) - 2 * floor($code / 4)) * $high
+  let level0 = ($code - 2 * floor($code / 2)) * $high
+  alter vt4 dc = $&level4
+  alter vt3 dc = $&level3
+  alter vt2 dc = $&level2
+  alter vt1 dc = $&level1
+  alter vt0 dc = $&level0
+  op
+  let rest_$code = v(out)
+  print rest_$code
+  destroy $curplot
+  let next = $code + 1
+  set code = "$&next"
+end
+.endc
+.end

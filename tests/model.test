@@ -1,0 +1,398 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases]
+source [file join $root benches measure waveform.tcl]
+
+set pi [expr {acos(-1.0)}]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# A record of $periods periods of $perPeriod samples: centre, then one
+# {harmonic amplitude phase} triple after another.
+proc tone {perPeriod periods centre components} {
+    global pi
+    set values {}
+    set total [expr {$perPeriod * $periods}]
+    for {set n 0} {$n < $total} {incr n} {
+        set value $centre
+        foreach {harmonic amplitude phase} $components {
+            set value [expr {$value + $amplitude * cos(2.0 * $pi * $harmonic * $n / $perPeriod + $phase)}]
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+# HARMONICS AND THD
+test harmonics-1 {inverting tone: gain -2 and the THD of harmonics at -40 and -46 dBc} -body {
+    set in [tone 200 4 0.45 [list 1 0.1 0]]
+    set out [tone 200 4 0.45 [list 1 0.2 $pi 2 0.002 0.3 3 0.001 -1.1]]
+    set output [waveform::harmonics $out 200 4]
+    set input [waveform::harmonics $in 200 4]
+    list [near [waveform::gain $output $input] -2.0 1e-9] [near [waveform::thd_db $output] -39.031 0.001] \
+        [near [dict get $output mean] 0.45 1e-12]
+} -result {1 1 1}
+
+test harmonics-2 {non-inverting tone keeps its sign} -body {
+    set in [tone 200 4 0.45 [list 1 0.1 0.2]]
+    set out [tone 200 4 0.45 [list 1 0.2 0.25 4 0.0002 0]]
+    set output [waveform::harmonics $out 200 4]
+    list [near [waveform::gain $output [waveform::harmonics $in 200 4]] 2.0 0.001] [near [waveform::thd_db $output] -60.0 0.001]
+} -result {1 1}
+
+test harmonics-3 {only the last whole periods count: a first period at twice the level is left out} -body {
+    set out [concat [tone 100 1 0.0 [list 1 0.4 0 2 0.04 0]] [tone 100 3 0.0 [list 1 0.2 0 2 0.002 0]]]
+    set output [waveform::harmonics $out 100 3]
+    list [near [lindex [dict get $output amplitude] 1] 0.2 1e-9] [near [waveform::thd_db $output] -40.0 0.001]
+} -result {1 1}
+
+# A drift of the DC level of 1 mV a period, with a bend, leaks into the harmonics of
+# a three-period record unless a cubic trend is fitted with them. The second harmonic
+# sits at -80 dBc.
+proc drifting {perPeriod periods} {
+    set values {}
+    set total [expr {$perPeriod * $periods}]
+    foreach value [tone $perPeriod $periods 0.45 [list 1 0.2 0.3 2 0.00002 -0.4]] {
+        set u [expr {double([llength $values]) / $perPeriod}]
+        lappend values [expr {$value + 1e-3 * $u - 2e-4 * $u ** 2 + 3e-5 * $u ** 3}]
+    }
+    return $values
+}
+
+test harmonics-trend-1 {a cubic trend fitted with the harmonics gives back -80 dBc under a drift} -body {
+    set output [waveform::harmonics [drifting 200 3] 200 3 5 3]
+    list [near [waveform::thd_db $output] -80.0 0.001] [near [lindex [dict get $output phase] 2] -0.4 1e-6]
+} -result {1 1}
+
+test harmonics-trend-2 {without the trend the same drift spoils the THD} -body {
+    expr {[waveform::thd_db [waveform::harmonics [drifting 200 3] 200 3]] > -70.0}
+} -result 1
+
+test harmonics-4 {a window longer than the record fails} -body {
+    waveform::harmonics [tone 100 2 0.0 [list 1 0.1 0]] 100 3
+} -returnCodes error -match glob -result {*need 300 samples*}
+
+test harmonics-5 {a record without its fundamental has no THD} -body {
+    waveform::thd_db [waveform::harmonics [tone 100 2 0.45 [list 2 0.1 0]] 100 2]
+} -returnCodes error -match glob -result {*without its fundamental}
+
+test harmonics-6 {a period that is not a whole number of samples fails} -body {
+    waveform::period_samples 3e6 0.5e-9
+} -returnCodes error -match glob -result {*not a whole number*}
+
+test harmonics-7 {2000 samples of 0.5 ns make one period at 1 MHz} -body {
+    waveform::period_samples 1e6 0.5e-9
+} -result 2000
+
+# POLYNOMIAL
+# y + a2 y^2 + a3 y^3 with y = A cos gives a2 A^2 / 2 at 2f and a3 A^3 / 4 at 3f,
+# in phase with the square and the cube of the fundamental.
+test polynomial-1 {a2 = 0.05 and a3 = -0.3 from a 0.1 V tone, phase 0.7 rad} -body {
+    set phase 0.7
+    set out [tone 400 2 0.45 [list 1 0.1 $phase 2 [expr {0.05 * 0.01 / 2}] [expr {2 * $phase}] \
+        3 [expr {0.3 * 0.001 / 4}] [expr {3 * $phase + $pi}]]]
+    lassign [waveform::polynomial [waveform::harmonics $out 400 2]] a2 a3
+    list [near $a2 0.05 1e-6] [near $a3 -0.3 1e-5]
+} -result {1 1}
+
+test polynomial-2 {the same terms with their signs swapped} -body {
+    set phase -2.0
+    set out [tone 400 2 0.45 [list 1 0.1 $phase 2 [expr {0.05 * 0.01 / 2}] [expr {2 * $phase + $pi}] \
+        3 [expr {0.3 * 0.001 / 4}] [expr {3 * $phase}]]]
+    lassign [waveform::polynomial [waveform::harmonics $out 400 2]] a2 a3
+    list [near $a2 -0.05 1e-6] [near $a3 0.3 1e-5]
+} -result {1 1}
+
+# SAMPLE FILES
+test read-1 {wrdata's header line is skipped and the columns come back} -body {
+    waveform::read [makeFile " time v(in) v(out)\n0 0.45 0.46\n5e-10 0.451 0.458" samples.txt] 3
+} -cleanup {
+    removeFile samples.txt
+} -result {{0 5e-10} {0.45 0.451} {0.46 0.458}}
+
+test read-2 {a garbled value fails} -body {
+    waveform::read [file join $cases model_samples_garbled.txt] 3
+} -returnCodes error -match glob -result {*line 4: "0.4x5" is not a finite number}
+
+test read-3 {a short line fails} -body {
+    waveform::read [file join $cases model_samples_short_line.txt] 3
+} -returnCodes error -match glob -result {*line 3 has 2 fields instead of 3}
+
+test read-4 {a missing file fails} -body {
+    waveform::read [file join $cases model_samples_absent.txt] 3
+} -returnCodes error -match glob -result {*can't be read}
+
+test read-5 {a NaN that ngspice printed fails} -body {
+    waveform::read [makeFile "0 0.45 nan\n1e-9 0.45 0.45" nan.txt] 3
+} -cleanup {
+    removeFile nan.txt
+} -returnCodes error -match glob -result {*"nan" is not a finite number}
+
+test read-6 {uneven sample times fail} -body {
+    waveform::step {0 1e-9 2e-9 3.5e-9 4e-9}
+} -returnCodes error -match glob -result {*not evenly spaced*}
+
+# EDGE RATE
+# Output steps of 0.5 V: a fall at 50 V/us from 300 ns, a rise at 25 V/us from 400 ns.
+proc edges {fall rise} {
+    set times {}
+    set values {}
+    for {set n 0} {$n <= 5000} {incr n} {
+        set t [expr {$n * 0.1e-9}]
+        set v 0.7
+        if {$t > 300e-9} {
+            set v [expr {max(0.2, 0.7 - $fall * ($t - 300e-9))}]
+        }
+        if {$t > 400e-9} {
+            set v [expr {min(0.7, 0.2 + $rise * ($t - 400e-9))}]
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+
+test slope-1 {fall at 50 V/us, rise at 25 V/us} -body {
+    lassign [edges 50e6 25e6] times values
+    list [near [waveform::slope $times $values 300e-9 400e-9] 50e6 0.01e6] \
+        [near [waveform::slope $times $values 400e-9 500e-9] 25e6 0.01e6]
+} -result {1 1}
+
+test slope-2 {the same edges swapped} -body {
+    lassign [edges 25e6 50e6] times values
+    list [near [waveform::slope $times $values 300e-9 400e-9] 25e6 0.01e6] \
+        [near [waveform::slope $times $values 400e-9 500e-9] 50e6 0.01e6]
+} -result {1 1}
+
+test slope-3 {a flat record has no edge} -body {
+    lassign [edges 0 0] times values
+    waveform::slope $times $values 300e-9 400e-9
+} -returnCodes error -match glob -result {no edge*}
+
+test slope-4 {an edge beyond the record fails} -body {
+    lassign [edges 50e6 25e6] times values
+    waveform::slope $times $values 400e-9 700e-9
+} -returnCodes error -match glob -result {*outside the record}
+
+# SPECTRUM AND SNDR
+test spectrum-1 {power of DC, a sine and a cosine in their own bins, for 2^3 3 5^2 samples} -body {
+    set values [tone 600 1 0.3 [list 2 0.2 0.4 7 0.01 0]]
+    set powers [waveform::power_spectrum $values]
+    list [near [lindex $powers 0] 0.09 1e-12] [near [lindex $powers 2] 0.02 1e-12] \
+        [near [lindex $powers 7] 5e-5 1e-12] [near [lindex $powers 3] 0 1e-12] [llength $powers]
+} -result {1 1 1 1 301}
+
+test spectrum-2 {a length with a prime factor of 11 fails} -body {
+    waveform::power_spectrum [lrepeat 22 0.0]
+} -returnCodes error -match glob -result {*prime factor above 7}
+
+# 16 periods of a 1 MHz tone in 0.5 ns samples, so bins are 62.5 kHz apart. A
+# component's frequency is given in MHz.
+proc band_record {components} {
+    tone 2000 16 0.45 $components
+}
+
+test sndr-1 {a 0.2 V tone, harmonic 3 at -56 dBc and a spur at 7.3125 MHz at -51 dBc} -body {
+    set record [band_record [list 1 0.2 0 3 [expr {0.2 * 10 ** (-56.0 / 20)}] 0 7.3125 [expr {0.2 * 10 ** (-51.0 / 20)}] 0]]
+    set result [waveform::sndr $record 0.5e-9 1e6 100e3 20e6]
+    set expected [expr {-10 * log10(10 ** (-5.6) + 10 ** (-5.1))}]
+    list [near [dict get $result sndr_db] $expected 0.001] [near [dict get $result thd_db] -56.0 0.001] \
+        [near [dict get $result amplitude] 0.2 1e-9]
+} -result {1 1 1}
+
+test sndr-2 {spurs at 62.5 kHz and 21 MHz stay out of the band} -body {
+    set record [band_record [list 1 0.2 0 0.0625 0.02 0 21 0.02 0 2 0.0002 0]]
+    set result [waveform::sndr $record 0.5e-9 1e6 100e3 20e6]
+    list [near [dict get $result sndr_db] 60.0 0.001] [near [dict get $result thd_db] -60.0 0.001]
+} -result {1 1}
+
+test sndr-3 {twice the harmonic costs 6 dB} -body {
+    set record [band_record [list 1 0.2 0 2 0.0004 0]]
+    near [dict get [waveform::sndr $record 0.5e-9 1e6 100e3 20e6] sndr_db] 53.979 0.001
+} -result 1
+
+test sndr-4 {a record that does not hold whole periods fails} -body {
+    waveform::sndr [lrange [band_record [list 1 0.2 0 2 0.0004 0]] 0 30999] 0.5e-9 1e6 100e3 20e6
+} -returnCodes error -match glob -result {*not a whole number}
+
+test sndr-5 {a band that misses the tone fails} -body {
+    waveform::sndr [band_record [list 1 0.2 0 2 0.0004 0]] 0.5e-9 1e6 2e6 20e6
+} -returnCodes error -match glob -result {the band*}
+
+# MODEL IN ICARUS
+set parameters [file join $cases model_parameters.txt]
+set simulation [file join [temporaryDirectory] orgel_trim_model.vvp]
+testConstraint icarus [expr {![catch {
+    exec iverilog -g2012 -o $simulation [file join $root model orgel_trim_model_tb.sv] \
+        [file join $root model orgel_trim_model.sv] 2>@1
+}]}]
+
+# Runs the model's testbench and returns its columns: time, IN and OUT.
+proc model {arguments {parameterFile {}}} {
+    global simulation parameters
+    if {$parameterFile eq ""} {
+        set parameterFile $parameters
+    }
+    set samples [file join [temporaryDirectory] model_samples.txt]
+    file delete $samples
+    exec vvp -n $simulation +model=$parameterFile +samples=$samples +step_ps=500 {*}$arguments 2>@1
+    set columns [waveform::read $samples 3]
+    file delete $samples
+    return $columns
+}
+
+proc flat {level stop} {
+    makeFile "0 $level\n$stop $level" flat.txt
+}
+
+proc rms {values} {
+    set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / [llength $values])}]
+}
+
+test model-1 {OUT starts and stays at vref + offset of its code: code 5} -constraints icarus -body {
+    lassign [model [list +noise=0 +shape=pwl +pwl=[flat 0.45 1e-6] +stop=200e-9 +code=5]] times inputs outputs
+    list [near [lindex $outputs 0] 0.439 1e-12] [near [tcl::mathfunc::min {*}$outputs] 0.439 1e-12] \
+        [near [tcl::mathfunc::max {*}$outputs] 0.439 1e-12]
+} -result {1 1 1}
+
+test model-2 {OUT starts at vref + offset of its code: code 26} -constraints icarus -body {
+    lassign [model [list +noise=0 +shape=pwl +pwl=[flat 0.45 1e-6] +stop=200e-9 +code=26]] times inputs outputs
+    list [near [lindex $outputs 0] 0.460 1e-12] [near [lindex $outputs end] 0.460 1e-12]
+} -result {1 1}
+
+# Gain -2 less the pole (1 / sqrt(1 + (1/30)^2)) and a3 (3 a3 A^2 / 4 with A = 0.2 V),
+# THD from a2 A / 2 and a3 A^2 / 4 at -60 and -74 dBc.
+test model-3 {1 MHz tone of 0.1 V: gain -1.9977 and THD -59.83 dBc} -constraints icarus -body {
+    lassign [model [list +noise=0 +shape=tone +amplitude=0.1 +frequency=1e6 +stop=4e-6]] times inputs outputs
+    set output [waveform::harmonics $outputs 2000 2]
+    set input [waveform::harmonics $inputs 2000 2]
+    lassign [waveform::polynomial $output] a2 a3
+    list [near [waveform::gain $output $input] -1.99769 0.0001] [near [waveform::thd_db $output] -59.83 0.02] \
+        [near $a2 0.01 0.0002] [near $a3 -0.02 0.0005]
+} -result {1 1 1 1}
+
+test model-4 {slew limits of 40 V/us up and 60 V/us down on a 1 V step of OUT} -constraints icarus -body {
+    set path [makeFile "0 0.45\n100e-9 0.45\n100.5e-9 0.20\n300e-9 0.20\n300.5e-9 0.70\n500e-9 0.70" steps.txt]
+    lassign [model [list +noise=0 +shape=pwl +pwl=$path +stop=500e-9]] times inputs outputs
+    set rise 0.0
+    set fall 0.0
+    foreach previous [lrange $outputs 0 end-1] next [lrange $outputs 1 end] {
+        set rise [expr {max($rise, ($next - $previous) / 0.5e-9)}]
+        set fall [expr {max($fall, ($previous - $next) / 0.5e-9)}]
+    }
+    list [near $rise 40e6 0.5e6] [near $fall 60e6 0.5e6]
+} -cleanup {
+    removeFile steps.txt
+} -result {1 1}
+
+test model-5 {the output stops at swing_low and swing_high} -constraints icarus -body {
+    lassign [model [list +noise=0 +shape=tone +amplitude=0.4 +frequency=1e6 +stop=2e-6]] times inputs outputs
+    list [near [tcl::mathfunc::min {*}$outputs] 0.1 1e-12] [near [tcl::mathfunc::max {*}$outputs] 1.1 1e-12]
+} -result {1 1}
+
+# 10 nV/rtHz at IN, gain 2 and a 30 MHz pole give 2 x 10n x sqrt(pi / 2 x 30 MHz) = 137.3 uVrms.
+test model-6 {noise of 10 nV/rtHz gives 137 uVrms at OUT, the same for the same seed} -constraints icarus -body {
+    set arguments [list +shape=pwl +pwl=[flat 0.45 1e-6] +stop=20e-6 +seed=7]
+    lassign [model $arguments] times inputs first
+    lassign [model $arguments] times inputs again
+    list [near [rms $first] 137.3e-6 7e-6] [expr {$first eq $again}]
+} -result {1 1}
+
+test model-7 {another seed gives another record, and +noise=0 none} -constraints icarus -body {
+    lassign [model [list +shape=pwl +pwl=[flat 0.45 1e-6] +stop=1e-6 +seed=7]] times inputs first
+    lassign [model [list +shape=pwl +pwl=[flat 0.45 1e-6] +stop=1e-6 +seed=8]] times inputs second
+    lassign [model [list +noise=0 +shape=pwl +pwl=[flat 0.45 1e-6] +stop=1e-6]] times inputs quiet
+    list [expr {$first ne $second}] [near [rms $quiet] 0 1e-12]
+} -result {1 1}
+
+# PARAMETER FILE ERRORS
+proc broken {name from to} {
+    global parameters
+    set channel [open $parameters]
+    set text [read $channel]
+    close $channel
+    set changed [regsub -line $from $text $to text]
+    if {!$changed} {
+        error "the pattern $from is not in $parameters"
+    }
+    return [makeFile $text $name]
+}
+
+test model-8 {a missing offset stops the run} -constraints icarus -body {
+    model {+noise=0 +shape=tone +amplitude=0.1 +frequency=1e6 +stop=1e-6} [broken missing.txt {^offset_17 .*$} {}]
+} -cleanup {
+    removeFile missing.txt
+} -returnCodes error -match glob -result {*has no offset_17*}
+
+test model-9 {an unknown name stops the run} -constraints icarus -body {
+    model {+noise=0 +shape=tone +amplitude=0.1 +frequency=1e6 +stop=1e-6} [broken unknown.txt {^a3 } {a4 }]
+} -cleanup {
+    removeFile unknown.txt
+} -returnCodes error -match glob -result {*unknown parameter a4*}
+
+test model-10 {a value that is not a number stops the run} -constraints icarus -body {
+    model {+noise=0 +shape=tone +amplitude=0.1 +frequency=1e6 +stop=1e-6} [broken garbled.txt {^bandwidth .*$} {bandwidth 30MHz}]
+} -cleanup {
+    removeFile garbled.txt
+} -returnCodes error -match glob -result {*bandwidth = 30MHz is not a number*}
+
+test model-11 {a missing parameter file stops the run} -constraints icarus -body {
+    model {+noise=0 +shape=tone +amplitude=0.1 +frequency=1e6 +stop=1e-6} [file join $cases model_absent.txt]
+} -returnCodes error -match glob -result {*model_absent.txt can't be read*}
+
+test model-12 {a positive gain stops the run} -constraints icarus -body {
+    model {+noise=0 +shape=tone +amplitude=0.1 +frequency=1e6 +stop=1e-6} [broken positive.txt {^gain .*$} {gain 2.0}]
+} -cleanup {
+    removeFile positive.txt
+} -returnCodes error -match glob -result {*must be negative*}
+
+# SNDR SWEEP
+# The test parameters give 2 x 10 nV/rtHz through a 30 MHz pole, so the band from
+# 100 kHz to 20 MHz holds 83.8 uVrms of noise against 35.36 mVrms at 0.1 Vpp, and
+# a2 A / 2 sets THD at -72.04 dBc.
+proc sweep {arguments} {
+    global root
+    set table [file join [temporaryDirectory] sndr sndr.tsv]
+    file delete $table
+    exec tclsh [file join $root model sndr.tcl] -table $table {*}$arguments 2>@1
+    set channel [open $table]
+    set rows {}
+    foreach line [split [string trim [read $channel]] \n] {
+        if {[string is double -strict [lindex $line 0]]} {
+            lappend rows $line
+        }
+    }
+    close $channel
+    file delete -force [file dirname $table]
+    return $rows
+}
+
+test sweep-1 {SNDR of 52.5 dB at 0.1 Vpp, and the swing clips 1 Vpp} -constraints icarus -body {
+    set noise [expr {2 * 10e-9 * sqrt(30e6 * (atan(20.0 / 30) - atan(0.1 / 30)))}]
+    set expected [expr {20 * log10(0.1 / 2 / sqrt(2) / $noise)}]
+    lassign [sweep [list -parameters $parameters -amplitudes {0.1 1.0}]] small large
+    list [near [lindex $small 2] $expected 0.5] [near [lindex $small 3] -72.04 0.05] \
+        [expr {[lindex $large 2] < 30}] [expr {[lindex $large 3] > -40}]
+} -result {1 1 1 1}
+
+test sweep-2 {a missing parameter file fails the sweep} -constraints icarus -body {
+    sweep [list -parameters [file join $cases model_absent.txt] -amplitudes 0.1]
+} -returnCodes error -match glob -result {*can't be read*}
+
+test sweep-3 {an amplitude that is not a number fails the sweep} -constraints icarus -body {
+    sweep [list -parameters $parameters -amplitudes {0.1 0.2V}]
+} -returnCodes error -match glob -result {*"0.2V" is not a positive number*}
+
+removeFile flat.txt
+file delete $simulation
+cleanupTests
