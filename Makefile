@@ -92,8 +92,25 @@ test-rules:
 
 test: lint
 
+# The model's step is a variable delay that Verilator can't prove non-zero. The model
+# refuses a step under 1 ps, so its lines take --no-sched-zero-delay.
 lint:
 	verilator --lint-only -Wall rtl/orgel_trim_ctrl.sv
+	verilator --lint-only -Wall --no-sched-zero-delay model/orgel_trim_model.sv
+	verilator --lint-only -Wall --no-sched-zero-delay --top-module orgel_trim_model_tb \
+	    model/orgel_trim_model_tb.sv model/orgel_trim_model.sv
+
+# SNDR against output amplitude on the model, with parameters from a fresh model bench at tt
+.PHONY: sndr
+
+sndr: netlists layout
+	@mkdir -p build/sndr
+	rm -rf build/sndr/model.tt
+	signoff sim $(CONFIG) model --corner tt --out build/sndr/model.tt
+	tclsh model/sndr.tcl -parameters build/sndr/model.tt/spec/model/tt/orgel_trim_model.par \
+	    -table build/sndr/sndr.tsv
+	gnuplot -e "table='build/sndr/sndr.tsv'; picture='doc/datasheet_sndr.png'" doc/plots/sndr.gp
+	test -s doc/datasheet_sndr.png
 
 # DATASHEET
 .PHONY: plots
@@ -101,3 +118,35 @@ lint:
 # once, outside CI: the datasheet's curves from fresh runs at the CI corners
 plots: netlists layout
 	tclsh doc/plots/datasheet.tcl
+
+# TRIM REGISTER
+.PHONY: register flow
+
+check: register
+
+# the routed register for the register bench, made by the flow bench's own script
+register: build/flow/orgel_trim_ctrl.v
+
+build/flow/orgel_trim_ctrl.v: rtl/orgel_trim_ctrl.sv $(wildcard flow/*)
+	tclsh flow/run.tcl -work build/flow
+
+# a fresh run of the flow, with its slack and violations
+flow:
+	tclsh flow/run.tcl -work build/flow
+
+# LOGIC BENCH
+.PHONY: logic lint-logic
+
+TYPICAL += logic
+
+lint: lint-logic
+
+lint-logic:
+	verilator --lint-only -Wall --timing --top-module reset_tb benches/reset_tb.sv rtl/orgel_trim_ctrl.sv
+	verilator --lint-only -Wall --timing --no-sched-zero-delay --top-module logic_tb \
+	    benches/logic_tb.sv rtl/orgel_trim_ctrl.sv model/orgel_trim_model.sv
+
+# the register around the model and the reset test, offsets from a transistor run at tt
+logic: netlists layout
+	rm -rf build/sim/logic.tt
+	signoff sim $(CONFIG) logic --corner tt --out build/sim/logic.tt

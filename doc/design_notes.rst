@@ -373,3 +373,439 @@ Measurement slips
   caught it.
 - Two ``signoff sim`` runs of the same bench at once share one run folder and spoil each
   other. Design runs of one bench are made one at a time.
+
+Logic bench
+-----------
+
+The ``logic`` bench runs the trim register (orgel_trim_ctrl) in Icarus with its CODE
+driving the real-number model (orgel_trim_model). The logic has no analog corner, so the
+bench names its own, tt at 1.2 V and 27 C, and makes the one transistor run that the model
+needs: OUT at rest for each of the 32 codes, one operating point a code on one die, with
+the bits moved by alter. It refuses any other corner.
+
+signoff gives a ``no_corners`` command with a cell list what it gives any command bench:
+``$SIGNOFF_HEADER`` with the tt models, ``.temp 27`` and ``vdd=1.2``, ``$SIGNOFF_NETLIST``
+with the extracted core and the feedback network's schematic, ``SIGNOFF_CORNER=tt`` and a
+start-up file for ngspice. It also insists that the command reads the netlist. We found
+this with a throwaway configuration whose command only printed its environment, under
+``signoff sim`` and ``signoff run`` alike. The bench therefore builds its deck from the
+header and the netlist, as the trim bench does.
+
+The measured offsets go into a parameter file for the model. The other parameters are
+typed-in values from the design budgets (gain -2, 30 MHz, 30 V/us, no a2 or a3), which
+the bench does not judge. The model's noise is off. The testbench reads vref and the
+offsets from the same file and checks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sequence
+     - Checks
+   * - Power-up reset, RST_N from unknown to low
+     - CODE 10000 and SDO 0 in reset, OUT at the offset of 10000 after release
+   * - Serial load of each of the 32 codes, MSB first
+     - CODE holds while shifting, SDO before each rising edge reads back the word
+       shifted in before, CODE and SDO after the SLOAD edge, OUT 2 us later
+   * - Two loads in a row with no shift between
+     - CODE keeps the word, and the next read-back gives it unchanged
+   * - RST_N low after three bits, then an SLOAD edge in reset
+     - CODE 10000, SDO 0, OUT at the offset of 10000, a read-back of 00000
+   * - RST_N low while SCLK is high, just after a load edge
+     - the same
+
+SCLK runs at 50 MHz and SDI and SLOAD change on its falling edge, which gives 10 ns of
+setup and of hold. During each load SDI carries the complement of the word's last bit, so
+a load that also shifted would always change the register. OUT must lie within 10 uV of
+vref plus the offset of the word that was meant. This names the code only if no two codes
+lie within twice that tolerance, and the bench fails if any do.
+
+The reset test pulls RST_N low while SCLK, SDI and SLOAD are unknown, then holds it while
+those inputs float, go unknown and step through 0, 1, x and z, and resets once more after
+a load. It counts every bit of CODE and SDO that is x or z at 11 sample points.
+
+Results of a design run on the working tree after commit 368972a (offsets on the
+extracted core with the feedback network's schematic, register and model in Icarus 13).
+A run takes 30 to 45 s, almost all of it in ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+   * - failures
+     - 0
+     - 0
+   * - checks
+     - 32 or more
+     - 199
+   * - reset_unknown_bits
+     - 0
+     - 0 (11 samples)
+   * - offset, code 00000
+     -
+     - -12.918 mV
+   * - offset, code 10000
+     -
+     - -0.287 mV
+   * - offset, code 11111
+     -
+     - +11.572 mV
+   * - step between adjacent codes
+     -
+     - 0.785 to 0.796 mV
+
+The planted logic fault (``tests/faults/sload_shifts.patch``) lets the register shift on
+the SLOAD edge as well. The same command in a patched copy gave 55 failures of 199
+checks. A register that resets CODE to 00000, one with CODE[1] and CODE[0] crossed (19
+failed checks of OUT) and one whose reset leaves the shift register alone (8 unknown
+bits) are tests in ``tests/logic.test``.
+
+- ngspice's ``echo`` prints a vector through ``$&`` with six digits, 1 uV at 0.45 V. The
+  sweep prints each level with ``print``, which follows ``numdgt``.
+- Icarus 13 has no string ``getc`` and no chained method calls, and a ``case`` on a
+  string stopped with run-time errors. The testbench compares strings with ``==`` and
+  indexes them.
+- Verilator 5 refuses x or z as task arguments (unsupported tristate), so the reset test
+  sets the inputs in place.
+- A RST_N held low from time 0 resets the register only if the flip-flop's process already
+  waits when the value is set, which depends on the simulator's start-up order. Both
+  testbenches start RST_N unknown and pull it low later, a falling edge in any simulator.
+
+Model
+-----
+
+The real-number model (``model/orgel_trim_model.sv``) works one step of ``timestep`` at a
+time. Each step takes IN against vref, adds one sample of input-referred noise when the
+noise is on, and multiplies by the closed-loop gain to get the target. The output's linear
+deviation y then closes the share 1 - exp(-2 pi bandwidth timestep) of its distance to the
+target, which is one pole sampled exactly, and the change of one step is capped at
+slew_rise times the step going up and slew_fall times the step going down. OUT is
+vref + offset_CODE + y + a2 y^2 + a3 y^3, held between swing_low and swing_high. The noise
+is white, one Gaussian sample a step with sigma noise_density / sqrt(2 timestep), from a
+64-bit LCG that +seed starts. OUT takes its rest level in the time step in which the
+parameter file is read, so no run starts from 0 V. A CODE with an unknown bit gives NaN.
+
+The ``model`` bench (``benches/model.tcl``) fits the parameters at the corner that signoff
+sets, on the extracted core and the feedback network's schematic, with the sources of the
+plain decks (``benches/sources.inc``). It runs one ngspice at a time:
+
+- vref is the reference source in the operating point.
+- bandwidth comes from an ac run taken from IN, after the 500 ohm source, which is the
+  model's input. It is the -3 dB point against 1 MHz. The ac bench takes its figure from
+  the source instead, which gives 40.6 MHz at tt against 47.5 MHz from IN.
+- noise_density comes from .noise over 100 kHz to 20 MHz with the source resistor
+  silent (``noisy=0``), so that it is the amplifier's own noise. It is the density at IN
+  that gives the run's output noise vn over the same band through the model's gain and
+  pole: vn / (\|gain\| sqrt(bw (atan(20 MHz / bw) - atan(100 kHz / bw)))).
+- offset_0 to offset_31 are OUT minus vref at each code, from operating points with the
+  bits moved by alter and no reset, so that every code is read on one die.
+- slew_rise and slew_fall reproduce the step bench. The bench runs its input and its
+  measure, then bisects each limit on the model's own step from the same input, until the
+  limit is bracketed within 0.05%, and checks that the model's 20 to 80% figure lies
+  within 0.5% of the step bench's. The pole takes part in that slope, so the limit lies a
+  little above the step bench's figure (41.6 against 40.6 V/us rising at tt).
+- swing_low and swing_high come from the same transient, which continues with 200 ns at
+  0.9 V below and above the reference at the source. The clipped levels are averaged over
+  the last 20 ns of each, and the bench fails if OUT stops less than 50 mV short of what
+  the gain asks for.
+- gain, a2 and a3 come from a 1 MHz tone of 0.2 Vpp at OUT, as a2 = 2 H2 / A^2 and
+  a3 = 4 H3 / A^3 with A the fundamental. Each takes its sign from the harmonic's phase
+  against twice or three times the fundamental's. The gain is that of the fundamental
+  with the pole's loss and a3's share given back.
+- timestep is 0.5 ns, 2000 steps in a period at 1 MHz.
+
+The bench then runs the transistors with the tone bench's source (0.4 Vpp at OUT) and
+the model in Icarus with the same input and its noise off, and takes the THD of both
+(harmonics 2 to 5) with the same measure. ``thd_error_db`` is the model's THD minus the
+transistors'. ``gain`` is the model's own gain at 1 MHz from that run and is held by
+``model_gain``.
+
+Both tones run 8 us instead of the tone bench's 30 us, which keeps the bench near
+2.5 minutes at tt on an idle machine and under 5 minutes on a busy one. The DC level of
+OUT still moves after a tone starts (up by 3.4 mV in the first 2 us and back within
+15 us), and a plain DFT over windows of one to four periods in the first 8 us gave -62.3
+to -67.9 dBc. The measure (``benches/measure/waveform.tcl``) therefore fits the harmonics
+of the last four periods together with a cubic trend in time. On one 30 us tone at tt (the tone bench's
+deck with its samples written out, a design run), it gave -69.23 dBc over 4 to 8 us and
+-69.13 dBc over 20 to 30 us. The tone bench gave -69.10 dBc by ngspice's fourier
+(``signoff sim signoff/orgel_trim.toml tone --corner tt``, design run), so the short tone
+reads 0.13 dB low.
+
+Figures of a design run of the model bench at tt (``signoff sim signoff/orgel_trim.toml
+model --corner tt`` on the working tree after commit 368972a, extracted core and the
+feedback network's schematic). ``make sndr`` repeated it with the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter or figure
+     - Value at tt
+   * - gain (fitted)
+     - -1.9887 V/V (ac from IN -1.9890 V/V)
+   * - bandwidth
+     - 47.49 MHz
+   * - slew_rise, slew_fall
+     - 41.58 V/us, 48.00 V/us (step bench 40.56 V/us, 45.53 V/us)
+   * - a2, a3
+     - 0.00325 1/V, -0.00547 1/V^2 (from a 0.1988 Vpp tone)
+   * - noise_density
+     - 19.53 nV/rtHz at IN (168.5 uVrms at OUT over the band)
+   * - swing_low, swing_high
+     - 0.010 V, 1.200 V
+   * - offset_0, offset_16, offset_31
+     - -12.918 mV, -0.287 mV, +11.572 mV
+   * - THD at 0.4 Vpp, model and transistors
+     - -69.70 dBc, -69.23 dBc
+   * - thd_error_db (limit within 3 dB)
+     - -0.46 dB
+   * - gain, the model's own at 1 MHz (limit -2.04 to -1.96)
+     - -1.9880 V/V (transistors -1.9873 V/V)
+
+The same command at each corner, one corner at a time on the same tree:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - thd_error_db
+     - Model THD, transistors' THD
+     - gain, model and transistors
+     - Run time
+   * - tt
+     - -0.46 dB
+     - -69.70 dBc, -69.23 dBc
+     - -1.9880, -1.9873 V/V
+     - 208 s
+   * - ss_1v14_0c
+     - -0.10 dB
+     - -70.30 dBc, -70.20 dBc
+     - -1.9873, -1.9872 V/V
+     - 181 s
+   * - ss_1v14_85c
+     - -1.00 dB
+     - -68.49 dBc, -67.49 dBc
+     - -1.9886, -1.9872 V/V
+     - 157 s
+   * - ff_1v26_85c
+     - +0.29 dB
+     - -67.67 dBc, -67.96 dBc
+     - -2.0070, -1.9988 V/V
+     - 201 s
+
+Run times are wall-clock with at least one other simulation running. At ss_1v14_85c the
+short tone reads -67.49 dBc against the tone bench's -67.2 dBc (``make check`` on ca554e0),
+and the model is 1 dB cleaner than the transistors, whose distortion grows faster than a
+cubic from 0.2 to 0.4 Vpp there.
+
+``tests/faults/c1_one_unit_short.patch`` leaves out C1B, so C1 at INN is one unit. In a
+patched copy of the tree, after ``make netlists``, the model bench at tt gave a model gain
+of -0.9962 V/V (transistors -0.9958 V/V), so ``model_gain`` fails, while
+``thd_error_db`` stayed at -0.35 dB.
+
+``make sndr`` sweeps the model at 1 MHz from 10 mVpp to 1 Vpp at OUT with the parameters
+of a fresh model bench at tt (``model/sndr.tcl``, ``doc/datasheet_sndr.png``). SNDR takes
+the noise and distortion of every bin from 100 kHz to 20 MHz but the tone's, from 20
+periods with the noise on (seed 1). THD comes from a second run with the noise off,
+because the noise in the harmonics' bins hides the distortion of a small tone. Figures
+from the model, run of ``make sndr`` on the working tree after commit 368972a:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - SNDR
+     - THD
+   * - 10 mVpp
+     - 26.5 dB
+     - -101.8 dBc
+   * - 0.1 Vpp
+     - 46.5 dB
+     - -81.8 dBc
+   * - 0.4 Vpp
+     - 58.4 dB
+     - -69.6 dBc
+   * - 0.7 Vpp
+     - 61.3 dB (highest)
+     - -64.5 dBc
+   * - 0.9 Vpp
+     - 46.1 dB
+     - -48.8 dBc
+   * - 1.0 Vpp
+     - 28.2 dB
+     - -28.6 dBc
+
+Below 0.7 Vpp the noise of 168 uVrms sets SNDR. Above 0.8 Vpp OUT reaches swing_low,
+0.44 V below its rest level. Slew does not limit a 1 MHz tone (3.1 V/us at 1 Vpp).
+
+Failures met while building the model and its bench:
+
+- .noise after a ``save`` of node voltages kept nothing ("no data saved for Noise
+  analysis"). The small-signal deck saves all before .noise.
+- ngspice's notes on stderr (dynamic gmin stepping) landed inside a printed line, and an
+  offset went unread. The bench writes stdout and stderr to files of their own and scans
+  both for errors.
+- Icarus 13 has neither associative arrays nor output arguments of functions. The model
+  keeps its names in a fixed table and parses numbers in a task.
+- Verilator could not prove the model's variable step non-zero (ZERODLY). The lint lines
+  take ``--no-sched-zero-delay``, and the model refuses a step under 1 ps or off the 1 ps
+  grid.
+- The first fit took the gain from the ac run. At ff_1v26_85c the transistors' gain at
+  1 MHz falls with the swing (2.012 in ac, 2.006 at 0.2 Vpp, 1.999 at 0.4 Vpp), which
+  no term of the polynomial carries (a3 came out at +0.024 1/V^2), so the model read
+  -2.013 against the transistors' -1.999. The gain now comes from the 0.2 Vpp tone, and
+  the model reads -2.007 there.
+- The first swing run drove the source 0.4 V each way, and under the C1 fault (gain -1)
+  OUT never clipped, so the bench read 0.848 V as swing_high. The overdrive is now 0.9 V,
+  and the bench checks that OUT clipped.
+
+Trim register
+-------------
+
+``rtl/orgel_trim_ctrl.sv`` holds a 5-bit shift register and the 5-bit CODE. At a rising
+SCLK edge it shifts SDI in, MSB first, or, with SLOAD high, copies the shift register into
+CODE without shifting. RST_N clears the shift register and sets CODE to 10000 at once.
+SDO is the shift register's MSB.
+
+Flow
+~~~~
+
+``flow/run.tcl`` takes the register through the kit's stock OpenROAD flow (ORFS,
+platform ihp-sg13g2, ``flow/config.mk``) to ``finish`` and reads the final timing report
+and the detailed router's report and log. It is the ``flow`` bench, and ``make register``
+runs the same script into ``build/flow`` for the register bench. The SDC
+(``flow/orgel_trim_ctrl.sdc``) sets SCLK to 20 ns (50 MHz), a 5% derate on cell and net
+delays, and the tester's port timing: SDI, SLOAD and RST_N move within 2 ns of the falling
+SCLK edge, and SDO is sampled 5 ns ahead of the next rising edge. CORNERS is ``slow fast``
+with the kit's 1.08 V, 125 C and 1.32 V, -40 C libraries. Choices of the configuration,
+each with its reason in the file beside it:
+
+- the tracks of Metal1 to Metal5 on the cells' 0.48 by 0.42 um grid (``flow/tracks.tcl``),
+  because the platform's own tracks miss it;
+- the constraints read again after the clock tree (``flow/post_cts.tcl``) with the clock
+  propagated, so that repair sees the port delays against the built tree;
+- fill cells only, no decap cells, in the fill;
+- a clock-tree cluster of 8, the fanout that the kit's Liberty allows.
+
+Figures of a design run (``tclsh flow/run.tcl -work build/flow -cores 4`` on the working
+tree after commit 4aa7cb3, 42 s, and the same figures from ``signoff sim
+signoff/orgel_trim.toml flow --corner tt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+   * - setup_slack_ns
+     - 0 or more
+     - 7.02 ns (slow corner, SLOAD to CODE[3], with the input 12 ns after the rising edge)
+   * - hold_slack_ns
+     - 0 or more
+     - 0.12 ns (fast corner, shift[4] to CODE[4])
+   * - drc_violations
+     - 0
+     - 0
+   * - cells
+     -
+     - 36 (10 flip-flops, 9 multiplexers, 14 buffers, 3 gates), fill and taps not counted
+
+The flow's ``make lvs`` fails as installed and is not run. The routed netlist is not
+compared with the RTL by a formal check. The register bench below runs it on transistors.
+
+Register on the DAC
+~~~~~~~~~~~~~~~~~~~
+
+The ``register`` bench (``benches/register.tcl``, ``benches/register_deck.sp``) writes
+the routed netlist (``build/flow/orgel_trim_ctrl.v``) as a subcircuit of the kit's
+standard cells, pin orders from the kit's SPICE library, and puts it in front of
+orgel_trim with 20 fF of estimated wire on each code line. The amplifier starts from its
+operating point with the register unpowered, its code lines low, and IN at the reference.
+The register's own supply ramps from 0.1 to 1.1 us with RST_N low. The tester's drivers have 1 ns edges behind 50 ohm and
+move every input half a period ahead of the rising SCLK edge, at 50 MHz. The sequence
+loads 00000, then 00001, 00010, 00100, 01000 and 10000, shifts 01111 with SLOAD low,
+loads it, pulls RST_N low, releases it, and loads 01111 again. Each reading averages
+V(INN) - V(INP) over the last 200 ns of 600 ns after a word's last edge. The transient
+uses the trapezoidal method, for the reason given at the end of this section.
+
+- The step is the sum of the five single-bit moves from 00000 divided by 31.
+- code_error_steps is the largest distance, in steps, of each single-bit word and of
+  01111 from 1, 2, 4, 8, 16 and 15 steps above 00000. Two crossed bits give an error of
+  at least one step.
+- shift_move_steps is the largest distance from the 10000 reading while 01111 is shifted
+  in.
+- reset_error_steps is the larger distance of the power-up and reset readings from the
+  10000 reading, and reload_error_steps the distance of the reload from the first 01111.
+
+Design runs of ``signoff sim signoff/orgel_trim.toml register --corner C`` on the working
+tree after commit 4aa7cb3, extracted core and the feedback network's schematic, the four
+corners at once:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - step
+     - code_error_steps (0.5 max)
+     - shift_move_steps (0.1 max)
+     - reset_error_steps (0.1 max)
+     - reload_error_steps (0.1 max)
+     - transient
+   * - tt
+     - 0.7877 mV
+     - 0.0375
+     - 0.0041
+     - 0.013
+     - 0.0099
+     - 122 s
+   * - ss_1v14_0c
+     - 0.7775 mV
+     - 0.0395
+     - 0.0013
+     - 0.0049
+     - 0.0041
+     - 123 s
+   * - ss_1v14_85c
+     - 0.7916 mV
+     - 0.0277
+     - 0.0082
+     - 0.0207
+     - 0.0157
+     - 123 s
+   * - ff_1v26_85c
+     - 0.7928 mV
+     - 0.0428
+     - 0.0211
+     - 0.0419
+     - 0.0191
+     - 122 s
+
+Failures met while building the flow and the register bench:
+
+- ngspice stopped with "Timestep too small" at ff_1v26_85c, 8.26 us into the run, on a
+  node inside CODE[0]'s flip-flop between two transistors in series that were both off,
+  0.3 ns into an input edge. Design runs of the deck, one ngspice each, with changes on
+  top of the header's gear method: at ff_1v26_85c 0.1 fF from every node to ground
+  (``cshunt=1e-16``) and a largest step of 1.5 ns ran through, and ``maxord=2``,
+  ``gmin=1e-15`` and ``itl4=100`` stopped at the same point; at ss_1v14_0c the shunt
+  stopped at 5.50 us on code line T2, 1 fF at 5.41 us, the shunt with a 1 ns step at 4.71
+  us on T0, and ``itl4=100`` ran through, as had the plain deck. Each stop lay inside an
+  input edge, and which change helped varied with the corner. The trapezoidal method ran
+  through at all four corners without the shunt (and at ss_1v14_0c with it), and the
+  bench now takes it. Its figures equal to the last digit printed those of the gear runs
+  that finished (the plain deck at tt, ss_1v14_0c and ss_1v14_85c, and at ff_1v26_85c
+  with a 1 ns step), and a run takes 122 s instead of 160 to 200 s. An earlier version of
+  the bench ran the transient again with a smaller step after such a stop; signoff counts
+  any ngspice error as a void run, and so does the bench now.
+
+Datasheet curves
+----------------
+
+The datasheet's response, noise and offset curves (``doc/datasheet_response.png``,
+``doc/datasheet_noise.png``, ``doc/datasheet_offset.png``) come from ``make plots`` on
+the working tree after commit 4aa7cb3, whose circuits and layout are those of that
+commit: fresh runs of the ac, noise and trimdac benches on the extracted core at the four
+CI corners, rendered by gnuplot through ``doc/plots/datasheet.tcl``. The SNDR curve
+(``doc/datasheet_sndr.png``) comes from ``make sndr`` on the same tree, the model fitted
+at tt. The electrical table of the datasheet (``doc/datasheet_figures.rst``) is written
+by ``doc/plots/figures.py`` from the values of the ``make check`` run that it names.

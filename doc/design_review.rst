@@ -54,8 +54,9 @@ carries and the test or run that covers it. Where a run is named, it is a bench 
        not shown in front of the DAC.
      - serious
      - A transient bench with the routed register in kit cells in front of the DAC, at every
-       corner.
-     - not built yet (pending until the register exists)
+       corner: reset, loads, a shift with SLOAD low, reset and reload.
+     - register bench at every corner, rows register_code_error, register_shift_move,
+       register_reset and register_reload
    * - m1
      - Crossover at ss_1v14_85c about 18 MHz.
      - minor
@@ -110,7 +111,7 @@ carries and the test or run that covers it. Where a run is named, it is a bench 
      - a2 and a3 from a DC sweep understate the 1 MHz THD.
      - minor
      - a2 and a3 from a 1 MHz tone at 0.2 Vpp.
-     - not built yet (the model is pending)
+     - model bench at every corner (its own 0.2 Vpp tone), row model_thd_agreement
    * - S1
      - The balanced pseudo-resistor still rectifies a 1 MHz tone through the capacitance of
        its common node, which charges fast on one half-cycle and slowly on the other.
@@ -134,8 +135,8 @@ carries and the test or run that covers it. Where a run is named, it is a bench 
      - serious
      - The procedure returns the code of each die. The chip must store it in non-volatile
        memory and load it after every reset (README and ``doc/trim.rst``).
-     - ``tests/trim.test`` (the returned code); reset and reload on the register are not
-       built yet
+     - ``tests/trim.test`` (the returned code); the register bench resets the register,
+       reloads a stored code and checks the offset (row register_reload at every corner)
    * - R7
      - After power-up, OUT settles through the saturated pseudo-resistor later than the
        tester's first reading, so a good die can be rejected. The DAC's mirror loop also
@@ -146,9 +147,47 @@ carries and the test or run that covers it. Where a run is named, it is a bench 
      - power-up bench at every corner, rows powerup_out_settle (200 us or less) and
        powerup_unit_current (unit current within 1%), run on the extracted core; the
        ``-powerup`` tests in ``tests/trim.test``; ``make crossings``
+   * - R6
+     - A circuit slip that moves the model's figures is followed by the refitted model, so
+       thd_error_db stays near zero and no row catches it.
+     - serious
+     - A row of the project's own on the model's closed-loop gain (-2.04 to -1.96) at every
+       corner, and the second circuit fault aimed at it.
+     - row model_gain on the model bench; fault ``tests/faults/c1_one_unit_short.patch``
+       (C1 one unit short, model gain -0.996 at tt while thd_error_db stays at -0.35 dB)
+   * - R8
+     - Loading only 10000, 01111 and 10000 cannot show crossed low bits in the routed
+       netlist's port line.
+     - serious
+     - After reset the bench loads 00000, then 00001, 00010, 00100, 01000 and 10000, and each
+       reading against the 00000 reading must be 1, 2, 4, 8 and 16 steps within half a step.
+     - register bench at every corner, row register_code_error
+   * - m12
+     - A slew limit ahead of the pole makes the model's 20 to 80% slope low, because the
+       bench's figure is partly linear settling.
+     - minor
+     - The slew limits are fitted so that the model's own step gives the transistors' 20 to
+       80% figures.
+     - model bench, which prints the fitted limits beside the step run's figures
+   * - m13
+     - A model with no swing limit overstates SNDR at large amplitudes.
+     - minor
+     - The model clips at the transistors' output swing, read from an overdriven step.
+     - model bench (fails if the step did not clip); ``make sndr``
+   * - m14
+     - The model's noise raises its THD in a short window.
+     - minor
+     - The THD comparison runs with the model's noise off.
+     - model bench
    * - m15
-     - The extracted core makes the long benches slower, and the model bench will run two
+     - The extracted core makes the long benches slower, and the model bench runs two
        tones a corner.
      - minor
-     - One extracted tone run was timed at tt before the model: 3 min 40 s on one core.
-     - design run of the tone bench on the extracted core
+     - One extracted tone run was timed at tt before the model: 3 min 40 s on one core. The
+       model bench's tones are 8 us long and read THD by a fit over the last four periods.
+     - design run of the tone bench on the extracted core; CI time in the README
+   * - m16
+     - The logic bench has no corner but needs the offset against code.
+     - minor
+     - It names its corner (tt) and runs the 32 codes on transistors itself.
+     - logic bench (refuses any other corner)

@@ -28,10 +28,11 @@ Procedure
 A trim takes nine readings, or eight at an end code. After a code change OUT jumps and
 settles with R C2, so the tester waits six R C2 before every reading. After power-up OUT
 settles more slowly, because about 1 pC must pass through the saturated pseudo-resistor.
-That takes tens of microseconds at ff and up to about 0.1 ms at 0 C, so the procedure
-waits the power-up time once before its first reading. The default of 1 ms is provisional
-until the power-up bench gives the settling time at every corner. In ngspice each reading
-is an operating point and both waits are zero.
+The power-up bench measures 22 us to 147 us from the start of the VDD ramp until OUT stays
+within 1 mV (worst at ss_1v14_0c, on the extracted core, CI run of commit 249179c), so the
+procedure waits its power-up time of 1 ms once before its first reading, more than six
+times the worst figure. In ngspice each reading is an operating point and both waits are
+zero.
 
 Storage of the code
 -------------------

@@ -1,0 +1,189 @@
+orgel-trim datasheet
+====================
+
+orgel-trim is an inverting capacitive-feedback amplifier with a closed-loop gain of -2,
+built as a hard macro on IHP SG13G2 at 1.2 V. It drives the 2 pF sampling capacitor of a
+column ADC in an ultrasound receive chip. The input is AC-coupled through C1 = 2 pF, C2 =
+1 pF closes the loop, and a balanced MOS pseudo-resistor across C2 holds OUT at the 0.45 V
+reference. A 5-bit current trim DAC in the first-stage load moves the input-referred
+offset in steps of about 0.78 mV over more than plus and minus 12 mV, so the tester can
+put OUT's DC level on the reference. The DAC's unit current comes from a replica of the
+input pair, so the step is a resistor ratio times VREF at every process and temperature.
+A serial register (orgel_trim_ctrl) holds the code.
+
+The amplifier is a two-stage Miller OTA (PMOS pair, NMOS mirror load, NMOS common-source
+second stage) with a nulling transistor in series with Cc. The core (bias, both stages,
+the compensation and the DAC) is drawn and extracted. The feedback network stays a
+schematic.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.14 to 1.26 V
+   * - IBIAS
+     - input
+     - bias current into the macro, 10 uA
+   * - VREF
+     - input
+     - reference, 0.45 V from the host chip's buffer (1 kohm and 100 pF in the benches)
+   * - IN
+     - input
+     - signal input, through C1 to the amplifier's inverting node
+   * - OUT
+     - output
+     - amplifier output, rests at VREF plus the trimmed offset, 2 pF load
+   * - RST_N
+     - input
+     - asynchronous reset of the trim register, active low, sets CODE to 10000
+   * - SCLK
+     - input
+     - serial clock, 50 MHz or less
+   * - SDI
+     - input
+     - serial data, MSB first, taken at the rising SCLK edge
+   * - SLOAD
+     - input
+     - high at a rising SCLK edge copies the shift register into CODE and does not shift
+   * - SDO
+     - output
+     - MSB of the shift register, for readback
+
+Trim interface
+--------------
+
+The tester shifts five bits into SDI, MSB first, one at each rising SCLK edge, then holds
+SLOAD high for one rising edge. CODE drives the DAC's bits T4 to T0 directly. SDO shows the
+shift register's MSB, so after five more shifts the tester reads back the word it sent.
+RST_N sets CODE to mid-scale (10000) and clears the shift register at once. The code lives
+only in the register, so the chip must store each die's code and load it after every
+reset.
+
+The register was taken through the kit's OpenROAD flow with SCLK at 50 MHz, the kit's slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and a 5% derate (``flow/run.tcl``). The
+constraints assume that the tester moves SDI, SLOAD and RST_N within 2 ns of the falling
+SCLK edge and samples SDO 5 ns before the next rising edge. The slack and routing figures
+are in the table below (rows flow_setup_slack, flow_hold_slack and flow_violations).
+
+The trim procedure (``doc/trim.rst``) holds IN at the reference, waits 1 ms after power-up,
+searches the bits MSB first at 27 C and 1.2 V and verifies the result. It waits six R C2
+time constants after each code change.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDD
+     - 1.14
+     - 1.2
+     - 1.26
+     - V
+   * - Temperature
+     - 0
+     - 27
+     - 85
+     - C
+   * - IBIAS
+     -
+     - 10
+     -
+     - uA
+   * - VREF
+     -
+     - 0.45
+     -
+     - V
+   * - Load on OUT
+     -
+     - 2
+     -
+     - pF
+   * - Source resistance at IN
+     -
+     - 500
+     -
+     - ohm
+   * - Output swing, tone (design range)
+     - 0.25
+     -
+     - 0.65
+     - V
+   * - Output swing, step (design range)
+     - 0.2
+     -
+     - 0.7
+     - V
+
+The corners are tt (1.2 V, 27 C), ss_1v14_0c, ss_1v14_85c (slow MOS, wcs resistors and
+capacitors) and ff_1v26_85c (fast MOS, bcs resistors and capacitors). The crossings of
+these ranges were run once outside CI (``make crossings``, design notes).
+
+Electrical characteristics
+--------------------------
+
+Min and max are taken over the four corners, or over the mismatch samples where a row has
+them, and Typ is the tt figure. Source "extraction" is the extracted core (capacitance
+only) with the feedback network's schematic and its estimated wire loads. "model" is the
+real-number SystemVerilog model with parameters from block runs at the same corner. The
+table is generated from the run that it names.
+
+.. include:: datasheet_figures.rst
+
+Typical curves
+--------------
+
+The curves are rendered by ``doc/plots/datasheet.tcl`` (``make plots``) from fresh runs
+of the ac, noise and trimdac benches on the extracted core at the four corners, and by
+``make sndr`` from the model at tt. The commit of each is given in the design notes.
+
+.. image:: datasheet_response.png
+
+Closed-loop response from the 500 ohm source to OUT. The rise below 300 kHz comes from
+the feedback network, where the pseudo-resistor and the capacitors at its midpoint take
+over from C2.
+
+.. image:: datasheet_noise.png
+
+Output noise density.
+
+.. image:: datasheet_offset.png
+
+Input-referred offset against the trim code at 27 C and 1.2 V.
+
+.. image:: datasheet_sndr.png
+
+SNDR and THD of the model against output amplitude at 1 MHz, noise integrated from
+100 kHz to 20 MHz.
+
+Layout
+------
+
+.. image:: orgel_core_layout.png
+
+The drawn core is 148.6 x 175.2 um (26,036 um2, signoff's lvs check of the CI run of
+commit 249179c), passes the kit's DRC deck with zero errors and matches its schematic.
+``doc/layout.rst`` has the floorplan and the matching patterns.
+
+Known limits
+------------
+
+- Range and step over mismatch: on 20 seeds at tt the span falls to 23.48 mV against
+  24 mV and the largest step reaches 0.883 mV against 0.8 mV. Three recorded attempts
+  (``doc/attempts/``) show that meeting both needs far more replica and unit area.
+- Ig R at fast process, 1.26 V and 0 C reads 0.47 mV against 0.3 mV. The trim at 27 C
+  cancels it, so the trimmed output moves only by its drift.
+- PSRR at 1 MHz is 39.98 dB at ss_1v14_0c against the 40 dB stretch goal.

@@ -37,10 +37,12 @@ is drawn by a Magic script, and every row runs on its extraction.
 | orgel_feedback | xschem | VDD VSS IN INN OUT IPR |
 | orgel_core | SPICE, `spice/orgel_core.spice`, drawn by `layout/orgel_core.tcl` | VDD VSS IBIAS VREF INN OUT T4 T3 T2 T1 T0 IPR |
 | orgel_trim | SPICE, `spice/orgel_trim.spice` | VDD VSS IBIAS VREF IN OUT T4 T3 T2 T1 T0 |
+| orgel_trim_ctrl | SystemVerilog, `rtl/orgel_trim_ctrl.sv`, routed by `flow/run.tcl` | RST_N SCLK SDI SLOAD CODE[4:0] SDO |
+| orgel_trim_model | real-number SystemVerilog, `model/orgel_trim_model.sv` | IN CODE[4:0] OUT |
 
-The trim register (orgel_trim_ctrl) and the real-number model are not built yet. They are
-listed in `signoff/pending`. `doc/layout.rst` describes the drawn core, its floorplan and
-its matching.
+`doc/datasheet.rst` is the datasheet. `doc/layout.rst` describes the drawn core, its
+floorplan and its matching, and `doc/design_notes.rst` the design, the model and the
+failures met on the way.
 
 ## Results
 
@@ -106,17 +108,34 @@ of each die. The trim lives only in the register's flip-flops, so the chip must 
 code in non-volatile memory and load it after every reset. `doc/trim.rst` describes the
 procedure, its reader protocol and its errors.
 
+The register bench (`benches/register.tcl`) puts the trim register on transistors in front
+of the DAC at every corner. It takes the routed netlist that `make register` leaves in
+`build/flow` (the flow's `6_final.v`, made by `flow/run.tcl`, the flow bench's script), not
+the synthesised one, because the flow adds the clock tree, the port buffers and the hold
+repair, and those cells carry every code into the DAC on the part. The bench writes the
+netlist as instances of the kit's standard cells with each pin order taken from the kit's
+SPICE library. The wiring inside the register is left out, and each code line carries
+20 fF of estimated wire to the DAC. The netlist is a build
+product like the xschem netlists, and the bench reads no result of another bench.
+
 ## Commands
 
     make             # netlists, draws the core and runs the benches at the typical corner, without mismatch
     make layout      # draws the core into build/gds/orgel_core.gds
     make layout-png  # renders doc/orgel_core_layout.png from a fresh GDS
     make crossings   # once, outside CI: short benches at the crossings of the ranges
+    make sndr        # once, outside CI: SNDR and THD of the model against amplitude (doc/datasheet_sndr.png)
+    make plots       # once, outside CI: the datasheet's curves from fresh runs at the four corners
+    make register    # the trim register through the OpenROAD flow, into build/flow
+    make lint        # Verilator on the register, the model and their testbenches
     make check       # what CI runs: the tests, then signoff run on each configuration in signoff/
 
 The project needs these tools of the build machine, which are not part of this
 repository: the sign-off command `signoff`, ngspice, xschem, Magic, KLayout and a Python
-with the klayout module (`$PYTHON_EXE`, else `python3`) for the rule script. The last line
+with the klayout module (`$PYTHON_EXE`, else `python3`) for the rule script, Icarus
+Verilog and Verilator for the model and the register, OpenROAD-flow-scripts with its
+ihp-sg13g2 platform (`$FLOW_HOME`, with OpenROAD and Yosys) for the register's flow, and
+gnuplot (Debian package gnuplot-nox) for the datasheet's plots. The last line
 of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is on `signoff/pending`. CI judges the verdict of each
 configuration from its own log in `build/check/`.
