@@ -81,7 +81,7 @@ if {$env(SIGNOFF_PROCESS) ne $process
 set header  [file normalize $env(SIGNOFF_HEADER)]
 set netlist [file normalize $env(SIGNOFF_NETLIST)]
 set folder  [file normalize $env(SIGNOFF_DIR)]
-set pdkRoot [expr {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne "" ? $env(PDK_ROOT) : "/opt/pdk"}]
+set pdkRoot [orgel_trim::ngspice::kitRoot]
 set stdcells [file join $pdkRoot ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 set env(PDK) ihp-sg13g2
 
@@ -124,16 +124,8 @@ set channel [open $deckFile w]
 puts -nonewline $channel $deck
 close $channel
 
-# Without signoff's start-up file, the run folder gets one of its own.
-if {!([info exists env(SPICE_USERINIT_DIR)]
-        && [file readable [file join $env(SPICE_USERINIT_DIR) .spiceinit]])} {
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck"
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        puts $channel "osdi [file join $pdkRoot ihp-sg13g2 libs.tech ngspice osdi $model.osdi]"
-    }
-    close $channel
-}
+# signoff's start-up file, else one of the bench's own
+orgel_trim::ngspice::startupFile $folder
 
 set started [clock milliseconds]
 set output [Run ngspice logic_offsets.log ngspice -b $deckFile]

@@ -58,7 +58,7 @@ set header  [file normalize $env(SIGNOFF_HEADER)]
 set netlist [file normalize $env(SIGNOFF_NETLIST)]
 set folder  [file normalize $env(SIGNOFF_DIR)]
 set corner  $env(SIGNOFF_CORNER)
-set pdkRoot [expr {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne "" ? $env(PDK_ROOT) : "/opt/pdk"}]
+set pdkRoot [orgel_trim::ngspice::kitRoot]
 set stdcells [file join $pdkRoot ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 set env(PDK) ihp-sg13g2
 foreach tool {ngspice iverilog vvp} {
@@ -86,16 +86,8 @@ file mkdir $folder
 set note [open [file join $folder model.log] w]
 set started [clock milliseconds]
 
-# Without signoff's start-up file, the run folder gets one of its own.
-if {!([info exists env(SPICE_USERINIT_DIR)]
-        && [file readable [file join $env(SPICE_USERINIT_DIR) .spiceinit]])} {
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset numdgt=10"
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        puts $channel "osdi [file join $pdkRoot ihp-sg13g2 libs.tech ngspice osdi $model.osdi]"
-    }
-    close $channel
-}
+# signoff's start-up file, else one of the bench's own
+orgel_trim::ngspice::startupFile $folder {"set numdgt=10"}
 
 # NGSPICE RUNS
 # Each deck runs in batch mode, one process at a time. Any error line of the ngspice

@@ -41,7 +41,7 @@ set vdd $env(SIGNOFF_VDD)
 if {![string is double -strict $vdd] || $vdd <= 0} {
     Fail "SIGNOFF_VDD is not a supply: $vdd"
 }
-set pdkRoot [expr {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne "" ? $env(PDK_ROOT) : "/opt/pdk"}]
+set pdkRoot [orgel_trim::ngspice::kitRoot]
 set stdcells [file join $pdkRoot ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 set routed [file normalize [file join $root $routed]]
 set env(PDK) ihp-sg13g2
@@ -93,16 +93,8 @@ set template [string map [list \
     @WAVE@ $wave] [read $channel]]
 close $channel
 
-# Without signoff's start-up file, the run folder gets one of its own.
-if {!([info exists env(SPICE_USERINIT_DIR)]
-        && [file readable [file join $env(SPICE_USERINIT_DIR) .spiceinit]])} {
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck"
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        puts $channel "osdi [file join $pdkRoot ihp-sg13g2 libs.tech ngspice osdi $model.osdi]"
-    }
-    close $channel
-}
+# signoff's start-up file, else one of the bench's own
+orgel_trim::ngspice::startupFile $folder
 
 # TRANSIENT
 cd $folder

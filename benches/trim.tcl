@@ -58,7 +58,7 @@ foreach name {rowTemp rowVdd} {
         Fail "$name is not a number: [set $name]"
     }
 }
-set pdkRoot [expr {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne "" ? $env(PDK_ROOT) : "/opt/pdk"}]
+set pdkRoot [orgel_trim::ngspice::kitRoot]
 set stdcells [file join $pdkRoot ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 set env(PDK) ihp-sg13g2
 
@@ -88,16 +88,8 @@ set channel [open $deckFile w]
 puts -nonewline $channel $deck
 close $channel
 
-# Without signoff's start-up file, the run folder gets one of its own.
-if {!([info exists env(SPICE_USERINIT_DIR)]
-        && [file readable [file join $env(SPICE_USERINIT_DIR) .spiceinit]])} {
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck"
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        puts $channel "osdi [file join $pdkRoot ihp-sg13g2 libs.tech ngspice osdi $model.osdi]"
-    }
-    close $channel
-}
+# signoff's start-up file, else one of the bench's own
+orgel_trim::ngspice::startupFile $folder
 
 proc Reader {name celsius volts} {
     global deckFile folder readers

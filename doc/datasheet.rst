@@ -67,10 +67,29 @@ only in the register, so the chip must store each die's code and load it after e
 reset.
 
 The register was taken through the kit's OpenROAD flow with SCLK at 50 MHz, the kit's slow
-(1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and a 5% derate (``flow/run.tcl``). The
-constraints assume that the tester moves SDI, SLOAD and RST_N within 2 ns of the falling
-SCLK edge and samples SDO 5 ns before the next rising edge. The slack and routing figures
-are in the table below (rows flow_setup_slack, flow_hold_slack and flow_violations).
+(1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and a 5% derate (``flow/run.tcl``). Its
+timing holds with these tester conditions, which the flow's constraints state:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - SCLK period
+     - 20 ns or more (50 MHz)
+   * - SDI, SLOAD and RST_N settled
+     - by 12 ns after a rising SCLK edge, that is 2 ns after the falling edge
+   * - SDI, SLOAD and RST_N held
+     - 1 ns or more after a rising SCLK edge
+   * - SDO valid
+     - 5 ns before the next rising SCLK edge
+   * - RST_N released
+     - with SCLK idle
+
+The worst setup and hold slacks and the routing violations are in the electrical table
+(rows flow_setup_slack, flow_hold_slack and flow_violations). The register bench checks
+the routed register on transistors in front of the DAC at every corner (rows
+register_code_error to register_reload).
 
 The trim procedure (``doc/trim.rst``) holds IN at the reference, waits 1 ms after power-up,
 searches the bits MSB first at 27 C and 1.2 V and verifies the result. It waits six R C2
@@ -136,10 +155,14 @@ Electrical characteristics
 --------------------------
 
 Min and max are taken over the four corners, or over the mismatch samples where a row has
-them, and Typ is the tt figure. Source "extraction" is the extracted core (capacitance
-only) with the feedback network's schematic and its estimated wire loads. "model" is the
-real-number SystemVerilog model with parameters from block runs at the same corner. The
-table is generated from the run that it names.
+them, and Typ is the tt figure, or the mean of the samples at tt. A row whose condition
+names a temperature and supply (the trim rows at 27 C and 1.2 V, Ig R at 0 C) runs there at
+each process corner. Source "extraction" is the extracted core (capacitance only) with the
+feedback network's schematic and its estimated wire loads. "model" is the real-number
+SystemVerilog model with parameters from block runs at the same corner, "logic
+simulation" the register and the model in Icarus, and "routed register" the flow's final
+reports. The table is generated from the run that it names. Rows of the specification
+that stay unmet are listed under Known limits.
 
 .. include:: datasheet_figures.rst
 
@@ -174,8 +197,9 @@ Layout
 
 .. image:: orgel_core_layout.png
 
-The drawn core is 148.6 x 175.2 um (26,036 um2, signoff's lvs check of the CI run of
-commit 249179c), passes the kit's DRC deck with zero errors and matches its schematic.
+The drawn core is 148.6 x 175.2 um (26,036 um2, signoff's lvs check of the CI runs on
+commits 249179c and 4c7d2da), passes the kit's DRC deck with zero errors and matches its
+schematic.
 ``doc/layout.rst`` has the floorplan and the matching patterns.
 
 Known limits

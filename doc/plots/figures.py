@@ -75,11 +75,12 @@ def table(config, values):
             lines.append((name, row.get("about", ""), limit(row), "not measured", "", "", row.get("unit", ""), source(row)))
             continue
         figures = [value for _, value, _ in values[name]]
-        typical = [value for where, value, _ in values[name] if where == "tt"]
+        # Typ is the tt figure, or the mean of the tt samples where the row has mismatch.
+        typical = [value for where, value, _ in values[name] if where.split()[0] == "tt"]
         unit = values[name][0][2] or row.get("unit", "")
         spread = "" if len(figures) == 1 else f", {len(figures)} runs"
         lines.append((name, row.get("about", ""), limit(row), number(min(figures)),
-                      number(typical[0]) if typical else "", number(max(figures)), unit,
+                      number(sum(typical) / len(typical)) if typical else "", number(max(figures)), unit,
                       source(row) + spread))
     return lines
 

@@ -49,6 +49,35 @@ namespace eval ::orgel_trim::ngspice {
 # Start one ngspice in pipe mode on a deck and return a reader command for
 # orgel_trim::trim. The reader also answers "temperature T", "reported",
 # "send COMMAND" and "close".
+# KIT AND START-UP FILE
+# The kits' folder: PDK_ROOT, else where the machine keeps them.
+proc ::orgel_trim::ngspice::kitRoot {} {
+    global env
+    if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
+        return $env(PDK_ROOT)
+    }
+    return /opt/pdk
+}
+
+# Without signoff's start-up file (SPICE_USERINIT_DIR), a bench's run folder gets one of
+# its own: one thread, the kit's compiled models, and the extra lines given.
+proc ::orgel_trim::ngspice::startupFile {folder {extra {}}} {
+    global env
+    if {[info exists env(SPICE_USERINIT_DIR)]
+            && [file readable [file join $env(SPICE_USERINIT_DIR) .spiceinit]]} {
+        return
+    }
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck"
+    foreach line $extra {
+        puts $channel $line
+    }
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $channel "osdi [file join [kitRoot] ihp-sg13g2 libs.tech ngspice osdi $model.osdi]"
+    }
+    close $channel
+}
+
 proc ::orgel_trim::ngspice::start {deck args} {
     variable serial
     variable sessions
