@@ -190,7 +190,11 @@ Input-referred offset against the trim code at 27 C and 1.2 V.
 .. image:: datasheet_sndr.png
 
 SNDR and THD of the model against output amplitude at 1 MHz, noise integrated from
-100 kHz to 20 MHz.
+100 kHz to 20 MHz (``make sndr`` on the working tree after commit 4aa7cb3, the model
+fitted on the extracted core at tt). SNDR is 26.5 dB at 10 mVpp, 58.4 dB at the
+specification's 0.4 Vpp and 61.3 dB at its highest, at 0.7 Vpp. Below that the output
+noise of 168 uVrms sets it. Above 0.8 Vpp OUT reaches its lower swing limit, 0.44 V below
+its rest level, and SNDR falls to 28.2 dB at 1 Vpp.
 
 Layout
 ------

@@ -608,7 +608,8 @@ of a fresh model bench at tt (``model/sndr.tcl``, ``doc/datasheet_sndr.png``). S
 the noise and distortion of every bin from 100 kHz to 20 MHz but the tone's, from 20
 periods with the noise on (seed 1). THD comes from a second run with the noise off,
 because the noise in the harmonics' bins hides the distortion of a small tone. Figures
-from the model, run of ``make sndr`` on the working tree after commit 368972a:
+from the model, run of ``make sndr`` on the working tree after commit 368972a, repeated
+after commit 4aa7cb3 with the same figures:
 
 .. list-table::
    :header-rows: 1
