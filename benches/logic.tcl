@@ -129,12 +129,9 @@ orgel_trim::ngspice::startupFile $folder
 
 set started [clock milliseconds]
 set output [Run ngspice logic_offsets.log ngspice -b $deckFile]
-foreach line [split $output \n] {
-    foreach pattern $::orgel_trim::ngspice::failures {
-        if {[regexp -nocase -- $pattern $line]} {
-            Fail "ngspice: [string trim $line]"
-        }
-    }
+set errorLine [orgel_trim::ngspice::failure [split $output \n]]
+if {$errorLine ne ""} {
+    Fail "ngspice: $errorLine"
 }
 if {[catch {logic::offsets $output $vref $vdd} offsets]} {
     Fail "offset table: $offsets"

@@ -129,12 +129,9 @@ proc Spice {name template substitutions needed} {
         lappend lines {*}[split [read $channel] \n]
         close $channel
     }
-    foreach line $lines {
-        foreach pattern $::orgel_trim::ngspice::failures {
-            if {[regexp -nocase -- $pattern $line]} {
-                Fail "$name run: [string trim $line] (log $log)"
-            }
-        }
+    set errorLine [orgel_trim::ngspice::failure $lines]
+    if {$errorLine ne ""} {
+        Fail "$name run: $errorLine (log $log)"
     }
     if {$status} {
         Fail "$name run: ngspice failed: $problem (log $log)"

@@ -78,7 +78,7 @@ dict for {signal points} [dict get $plan waves] {
 # DECK
 set wave [file join $folder offset.txt]
 set channel [open [file join $root benches register_deck.sp]]
-set template [string map [list \
+set deck [string map [list \
     @HEADER@ $header \
     @NETLIST@ $netlist \
     @LEVELS@ [join [lmap path $levelFiles {format {.include "%s"} $path}] \n] \
@@ -90,6 +90,7 @@ set template [string map [list \
     @RAMP_END@ $rampEnd \
     @STEP@ $step \
     @STOP@ [dict get $plan stop] \
+    @MAX_STEP@ $maxStep \
     @WAVE@ $wave] [read $channel]]
 close $channel
 
@@ -101,7 +102,7 @@ cd $folder
 set started [clock milliseconds]
 set deckFile [file join $folder register.sp]
 set channel [open $deckFile w]
-puts -nonewline $channel [string map [list @MAX_STEP@ $maxStep] $template]
+puts -nonewline $channel $deck
 close $channel
 
 set log [file join $folder register.log]
@@ -111,12 +112,10 @@ if {![file readable $log]} {
     Fail "ngspice left no log: $message"
 }
 set channel [open $log]
-set text [read $channel]
+set errorLine [orgel_trim::ngspice::failure [split [read $channel] \n]]
 close $channel
-foreach pattern $::orgel_trim::ngspice::failures {
-    if {[regexp -nocase -line "^.*$pattern.*\$" $text line]} {
-        Fail "ngspice: [string trim $line] (see $log)"
-    }
+if {$errorLine ne ""} {
+    Fail "ngspice: $errorLine (see $log)"
 }
 if {$failed} {
     Fail "ngspice failed: $message (see $log)"

@@ -815,6 +815,21 @@ test bench-no-header "a missing header variable fails the bench" -body {
     list [dict get $run status] [string trim [dict get $run stderr]]
 } -result {1 {trim bench: SIGNOFF_HEADER is not set}}
 
+# ERROR SCAN OF BATCH RUNS
+test scan-clean "lines without an error give an empty string" -body {
+    orgel_trim::ngspice::failure {{v(out) = 4.500000e-01} {No. of Data Rows : 9236} {}}
+} -result {}
+
+test scan-error "an error line is found whatever its case, trimmed" -body {
+    orgel_trim::ngspice::failure [list {Circuit: deck} \
+        {  doAnalyses: TRAN:  TIMESTEP too small; time = 8.26e-06  } {tran simulation(s) aborted}]
+} -result {doAnalyses: TRAN:  TIMESTEP too small; time = 8.26e-06}
+
+test scan-first "of two error lines the first printed is given, in both orders" -body {
+    list [orgel_trim::ngspice::failure {{Error: no such vector v(x)} {fatal: stop}}] \
+        [orgel_trim::ngspice::failure {{fatal: stop} {Error: no such vector v(x)}}]
+} -result {{Error: no such vector v(x)} {fatal: stop}}
+
 # SUMMARY
 # Run alone, this file prints the counts and sets its exit status. Under all.tcl the runner
 # does both. A test skipped by a constraint counts as failed, one left out by -match or -skip

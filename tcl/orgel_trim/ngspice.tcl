@@ -46,9 +46,20 @@ namespace eval ::orgel_trim::ngspice {
     variable redraws {reset source setseed mc_source alterparam remcirc}
 }
 
-# Start one ngspice in pipe mode on a deck and return a reader command for
-# orgel_trim::trim. The reader also answers "temperature T", "reported",
-# "send COMMAND" and "close".
+# ERROR SCAN
+# The first of these lines that ngspice printed as an error, or an empty string.
+proc ::orgel_trim::ngspice::failure {lines} {
+    variable failures
+    foreach line $lines {
+        foreach pattern $failures {
+            if {[regexp -nocase -- $pattern $line]} {
+                return [string trim $line]
+            }
+        }
+    }
+    return {}
+}
+
 # KIT AND START-UP FILE
 # The kits' folder: PDK_ROOT, else where the machine keeps them.
 proc ::orgel_trim::ngspice::kitRoot {} {
@@ -78,6 +89,9 @@ proc ::orgel_trim::ngspice::startupFile {folder {extra {}}} {
     close $channel
 }
 
+# Start one ngspice in pipe mode on a deck and return a reader command for
+# orgel_trim::trim. The reader also answers "temperature T", "reported",
+# "send COMMAND" and "close".
 proc ::orgel_trim::ngspice::start {deck args} {
     variable serial
     variable sessions
@@ -245,7 +259,6 @@ proc ::orgel_trim::ngspice::Print {handle node} {
 # Send commands, then an echo whose text marks the end of their answer.
 proc ::orgel_trim::ngspice::Send {handle args} {
     variable sessions
-    variable failures
 
     set session $sessions($handle)
     set channel [dict get $session channel]
@@ -269,12 +282,9 @@ proc ::orgel_trim::ngspice::Send {handle args} {
     }
 
     set lines [Collect $handle $mark $what]
-    foreach line $lines {
-        foreach pattern $failures {
-            if {[regexp -nocase -- $pattern $line]} {
-                return -code error "ngspice: [string trim $line] (after \"$what\")"
-            }
-        }
+    set failed [failure $lines]
+    if {$failed ne ""} {
+        return -code error "ngspice: $failed (after \"$what\")"
     }
     return $lines
 }
