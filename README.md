@@ -118,7 +118,8 @@ the ranges, run once outside CI with `make crossings`, are in `doc/design_notes.
 
 The tester runs the Tcl package in `tcl/orgel_trim` (`package require orgel_trim`). It
 holds IN at the reference, waits a power-up time (1 ms by default, against 147 us of
-settling at worst in the power-up bench), searches the five bits MSB first at 27 C and
+settling at worst in the power-up bench on the extracted core, ss_1v14_0c, CI run on
+4c7d2da), searches the five bits MSB first at 27 C and
 1.2 V, keeps the closest of the found code and its neighbours, and verifies. A reading that
 does not arrive within the reader time-out fails the trim like a garbled one. The procedure returns the code
 of each die. The trim lives only in the register's flip-flops, so the chip must store the
