@@ -3,7 +3,7 @@ orgel_core open loop: DC gain and unity-gain frequency of the core alone with th
 VDD vdd 0 dc {vdd}
 .include sources.inc
 .include ../spice/orgel_core.spice
-XCORE vdd 0 ibias vref inn out t4 t3 t2 t1 t0 ipr orgel_core
+XCORE vdd 0 ibias vref inn out t4 t3 t2 t1 t0 ipr blank pd orgel_core
 
 * DC loop closed through 1 Gohm, opened for AC by 1 F at INN
 RF out inn 1g

@@ -2,7 +2,12 @@ orgel_feedback: pseudo-resistor I-V from OUT to INN, small-signal R and Ig R
 
 VDD vdd 0 dc {vdd}
 .include ../build/netlist/orgel_feedback.spice
-XDUT vdd 0 in inn out ipr orgel_feedback
+XDUT vdd 0 in inn out ipr blank pd orgel_feedback
+
+* BLANK and PD low through kit buffers
+VMODES modes 0 dc 0
+xbblank blank modes vdd 0 sg13g2_buf_1
+xbpd pd modes vdd 0 sg13g2_buf_1
 
 * INN on the reference, OUT swept around it, IN only sees capacitors
 VINN inn 0 dc 0.45

@@ -7,8 +7,8 @@ orgel_trim model bench: loop gain by Tian's method, loop broken at OUT
 
 VDD vdd 0 dc {vdd}
 .include "@SOURCES@"
-XCORE vdd 0 ibias vref inn outa t4 t3 t2 t1 t0 ipr orgel_core
-XFB vdd 0 in inn out ipr orgel_feedback
+XCORE vdd 0 ibias vref inn outa t4 t3 t2 t1 t0 ipr blank pd orgel_core
+XFB vdd 0 in inn out ipr blank pd orgel_feedback
 
 * probe: VI from the core's output to its loads, II into the load side
 VI outa out dc 0 ac 0

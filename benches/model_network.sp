@@ -1,10 +1,16 @@
 orgel_trim model bench: C1 and C2 of the feedback network at 1 MHz
 .include "@HEADER@"
 .include "@NETLIST@"
+.include "@STDCELLS@"
 .options reltol=1e-4 method=gear
 
 VDD vdd 0 dc {vdd}
-XFB vdd 0 in inn out ipr orgel_feedback
+XFB vdd 0 in inn out ipr blank pd orgel_feedback
+
+* BLANK and PD low through kit buffers
+VMODES modes 0 dc 0
+xbblank blank modes vdd 0 sg13g2_buf_1
+xbpd pd modes vdd 0 sg13g2_buf_1
 
 * INN held on the reference, IN and OUT driven in turn
 VINN inn 0 dc 0.45 ac 0

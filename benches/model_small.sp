@@ -7,7 +7,7 @@ orgel_trim model bench: closed-loop response, its high-pass corner, noise and of
 
 VDD vdd 0 dc {vdd}
 .include "@SOURCES@"
-XDUT vdd 0 ibias vref in out t4 t3 t2 t1 t0 orgel_trim
+XDUT vdd 0 ibias vref in out t4 t3 t2 t1 t0 blank pd orgel_trim
 
 * The source resistor is kept silent, because the model carries the amplifier's own noise.
 VIN vins 0 dc 0.45 ac 1

@@ -7,7 +7,7 @@ orgel_trim model bench: 0.5 V and 0.3 V output steps, then the output driven int
 
 VDD vdd 0 dc {vdd}
 .include "@SOURCES@"
-XDUT vdd 0 ibias vref in out t4 t3 t2 t1 t0 orgel_trim
+XDUT vdd 0 ibias vref in out t4 t3 t2 t1 t0 blank pd orgel_trim
 
 * the step bench's edges to 500 ns, smaller steps, then an input that drives OUT into each rail
 VIN vins 0 dc 0.45 pwl(@PWL@)

@@ -7,7 +7,7 @@ orgel_trim model bench: 1 MHz tone, samples of IN and OUT
 
 VDD vdd 0 dc {vdd}
 .include "@SOURCES@"
-XDUT vdd 0 ibias vref in out t4 t3 t2 t1 t0 orgel_trim
+XDUT vdd 0 ibias vref in out t4 t3 t2 t1 t0 blank pd orgel_trim
 
 VIN vins 0 dc 0.45 sin(0.45 @AMPLITUDE@ @FREQUENCY@ 0 0 0)
 RS vins in 500

@@ -2,7 +2,7 @@ orgel_trim powerup: VDD ramped from 0 in 2 us with IBIAS present, code 10000, 0.
 
 VDD vdd 0 dc {vdd} pwl(0 0 2u {vdd})
 .include fixture.inc
-XDUT vdd 0 ibias vref in out t4 t3 t2 t1 t0 orgel_trim
+XDUT vdd 0 ibias vref in out t4 t3 t2 t1 t0 blank pd orgel_trim
 
 VIN vins 0 dc 0.45
 RS vins in 500

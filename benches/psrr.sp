@@ -2,7 +2,7 @@ orgel_trim psrr: supply rejection at 1 MHz, input-referred
 
 VDD vdd 0 dc {vdd} ac 0
 .include fixture.inc
-XDUT vdd 0 ibias vref in out t4 t3 t2 t1 t0 orgel_trim
+XDUT vdd 0 ibias vref in out t4 t3 t2 t1 t0 blank pd orgel_trim
 
 VIN vins 0 dc 0.45 ac 0
 RS vins in 500

@@ -22,7 +22,12 @@ rin insource in 500
 cload out 0 2p
 
 * AMPLIFIER AND REGISTER
-xdut vdd 0 ibias vref in out t4 t3 t2 t1 t0 orgel_trim
+xdut vdd 0 ibias vref in out t4 t3 t2 t1 t0 blank pd orgel_trim
+
+* BLANK and PD low through kit buffers
+VMODES modes 0 dc 0
+xbblank blank modes vdd 0 sg13g2_buf_1
+xbpd pd modes vdd 0 sg13g2_buf_1
 @REGISTER_INSTANCE@
 
 * WIRES FROM THE REGISTER TO THE DAC

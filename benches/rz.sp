@@ -1,7 +1,7 @@
 orgel_trim rz: nulling resistor against 1/gm6
 VDD vdd 0 dc {vdd}
 .include fixture.inc
-XDUT vdd 0 ibias vref in out t4 t3 t2 t1 t0 orgel_trim
+XDUT vdd 0 ibias vref in out t4 t3 t2 t1 t0 blank pd orgel_trim
 VIN vins 0 dc 0.45
 RS vins in 500
 .control

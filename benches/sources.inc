@@ -20,3 +20,12 @@ xb3 t3 t3s vddd 0 sg13g2_buf_1
 xb2 t2 t2s vddd 0 sg13g2_buf_1
 xb1 t1 t1s vddd 0 sg13g2_buf_1
 xb0 t0 t0s vddd 0 sg13g2_buf_1
+
+* BLANK and PD through kit buffers on the same supply as the code bits. Both stay low
+* unless a bench sets, after including this file, the times at which each rises and
+* falls (the later .param wins); the defaults lie past the end of every bench.
+.param blank_rise=1 blank_fall=2 pd_rise=1 pd_fall=2 mode_edge=1n
+VBLANK blanks 0 pwl(0 0 {blank_rise} 0 {blank_rise+mode_edge} {vdd} {blank_fall} {vdd} {blank_fall+mode_edge} 0)
+VPD pds 0 pwl(0 0 {pd_rise} 0 {pd_rise+mode_edge} {vdd} {pd_fall} {vdd} {pd_fall+mode_edge} 0)
+xbblank blank blanks vddd 0 sg13g2_buf_1
+xbpd pd pds vddd 0 sg13g2_buf_1

@@ -2,7 +2,7 @@ orgel_trim supply: idle current from VDD, IBIAS included, from a transient
 
 VDD vdd 0 dc {vdd}
 .include fixture.inc
-XDUT vdd 0 ibias vref in out t4 t3 t2 t1 t0 orgel_trim
+XDUT vdd 0 ibias vref in out t4 t3 t2 t1 t0 blank pd orgel_trim
 
 VIN vins 0 dc 0.45
 RS vins in 500

@@ -2,7 +2,7 @@ orgel_trim tone: 1 MHz, 0.4 Vpp at OUT, fourier over the last ten periods
 
 VDD vdd 0 dc {vdd}
 .include fixture.inc
-XDUT vdd 0 ibias vref in out t4 t3 t2 t1 t0 orgel_trim
+XDUT vdd 0 ibias vref in out t4 t3 t2 t1 t0 blank pd orgel_trim
 
 * 0.1 V peak at IN gives 0.4 Vpp at OUT
 VIN vins 0 dc 0.45 sin(0.45 0.1 1meg 0 0 0)

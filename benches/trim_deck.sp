@@ -15,7 +15,12 @@ vin insource 0 dc 0.45
 rin insource in 500
 
 * AMPLIFIER AND ADC LOAD
-xdut vdd 0 ibias vref in out t4 t3 t2 t1 t0 orgel_trim
+xdut vdd 0 ibias vref in out t4 t3 t2 t1 t0 blank pd orgel_trim
+
+* BLANK and PD low through kit buffers
+VMODES modes 0 dc 0
+xbblank blank modes vdd 0 sg13g2_buf_1
+xbpd pd modes vdd 0 sg13g2_buf_1
 cload out 0 2p
 
 * CODE BITS

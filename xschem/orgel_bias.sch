@@ -14,6 +14,7 @@ C {iopin.sym} -400 -520 0 0 {name=p3 lab=IBIAS}
 C {opin.sym} -400 -500 0 0 {name=p4 lab=PBIAS}
 C {opin.sym} -400 -480 0 0 {name=p5 lab=NBIAS}
 C {iopin.sym} -400 -460 0 0 {name=p6 lab=IPR}
+C {ipin.sym} -400 -440 0 0 {name=p7 lab=PD}
 
 T {IBIAS diode, 4 units} 0 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1A l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

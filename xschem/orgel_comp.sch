@@ -9,6 +9,7 @@ C {iopin.sym} -400 -560 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -540 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -520 0 0 {name=p3 lab=OUT1}
 C {iopin.sym} -400 -500 0 0 {name=p4 lab=OUT}
+C {ipin.sym} -400 -480 0 0 {name=p5 lab=BLANK}
 
 T {MZ: nulling resistor in triode, gate at VDD, on the OUT1 side where it keeps 0.3 V of overdrive at ss_1v14_0c.
 w=12u l=1u puts RZ near 1.4 times 1/gm6; l of 1 um keeps the overdrive from the edges of a short device.} 0 -130 0 0 0.25 0.25 {}

@@ -15,6 +15,8 @@ C {ipin.sym} -400 -520 0 0 {name=p3 lab=IN}
 C {iopin.sym} -400 -500 0 0 {name=p4 lab=INN}
 C {iopin.sym} -400 -480 0 0 {name=p5 lab=OUT}
 C {iopin.sym} -400 -460 0 0 {name=p6 lab=IPR}
+C {ipin.sym} -400 -440 0 0 {name=p7 lab=BLANK}
+C {ipin.sym} -400 -420 0 0 {name=p8 lab=PD}
 
 T {SUMMING NODES} 0 -420 0 0 0.3 0.3 {}
 T {Unit Cu of 749.8 fF (w=l=22.305u at 1.5 fF/um2 plus the kit's edge term). C1A and C1B make C1 at INN and

@@ -16,6 +16,7 @@ C {ipin.sym} -400 -260 0 0 {name=p8 lab=T1}
 C {ipin.sym} -400 -240 0 0 {name=p9 lab=T0}
 C {iopin.sym} -400 -220 0 0 {name=p10 lab=LEGA}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=OUT1}
+C {ipin.sym} -400 -180 0 0 {name=p12 lab=PD}
 T {RTOP1-2, RBOTTOM1-34: 36 equal rppd units, two above the tap, so dV = VREF / 18 = 25 mV at every corner} 0 -560 0 0 0.2 0.2 {}
 T {0.5 x 48 um each (24.5 kohm), 0.88 Mohm in all: 0.5 uA from VREF, 0.5 mV of drop in its 1 kohm source} 0 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RTOP1 w=0.5e-6 l=48e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}

@@ -76,7 +76,7 @@ set pin_index 0
 foreach {symbol port} {
     iopin VDD iopin VSS ipin PBIAS ipin VREF
     ipin T4 ipin T3 ipin T2 ipin T1 ipin T0
-    iopin LEGA iopin OUT1
+    iopin LEGA iopin OUT1 ipin PD
 } {
     incr pin_index
     emit "C {$symbol.sym} -400 $pin_y 0 0 {name=p$pin_index lab=$port}"

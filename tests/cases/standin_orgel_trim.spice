@@ -1,7 +1,7 @@
 * Stand-in for orgel_trim built from kit devices, for testing the trim bench before the amplifier exists
 
 * FOLLOWER WITH A STEERED CURRENT TRIM
-.subckt orgel_trim VDD VSS IBIAS VREF IN OUT T4 T3 T2 T1 T0
+.subckt orgel_trim VDD VSS IBIAS VREF IN OUT T4 T3 T2 T1 T0 BLANK PD
 
 * BIAS
 XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=1u ng=1 m=1   $ diode for the 10 uA bench current
