@@ -68,4 +68,33 @@ test powerup-4 {a missing unit probe fails} -body {
     figures measure_powerup_missing.sp
 } -returnCodes error -match glob -result {ngspice: *}
 
+# WINDOW
+test window-1 {a 10 mV step decaying with 1 us, read from 0.5 us on: 6.07 mV at the window's start} -body {
+    set f [figures measure_window_decay.sp]
+    list [near [dict get $f window_error_mv] 6.065 0.03] [near [dict get $f window_peak_mv] 6.065 0.03]
+} -result {1 1}
+
+test window-2 {the same step below rest keeps its sign} -body {
+    set f [figures measure_window_negative.sp]
+    list [near [dict get $f window_error_mv] 6.065 0.03] [near [dict get $f window_peak_mv] -6.065 0.03]
+} -result {1 1}
+
+test window-3 {a small early error and a larger one that comes back late: the late one} -body {
+    set f [figures measure_window_late.sp]
+    list [near [dict get $f window_error_mv] 5.0 0.01] [near [dict get $f window_peak_mv] -5.0 0.01]
+} -result {1 1}
+
+test window-4 {a large early error and a smaller late one: the early one, then the late one alone} -body {
+    set f [figures measure_window_early.sp]
+    list [near [dict get $f first_peak_mv] 6.065 0.03] [near [dict get $f second_peak_mv] -3.0 0.01] [near [dict get $f second_error_mv] 3.0 0.01]
+} -result {1 1 1}
+
+test window-5 {a missing signal vector fails} -body {
+    figures measure_window_missing.sp
+} -returnCodes error -match glob -result {ngspice: *}
+
+test window-6 {a window that ends after the run fails} -body {
+    figures measure_window_outside.sp
+} -returnCodes error -match glob -result {ngspice: *outside the run*}
+
 cleanupTests
