@@ -31,6 +31,8 @@ set nominal {
     swing_low     0.2
     swing_high    0.7
     timestep      1e-10
+    blank_shift   0
+    release_step  0
 }
 
 set vref [dict get $nominal vref]

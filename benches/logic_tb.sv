@@ -6,6 +6,8 @@ module logic_tb;
     localparam real HALF      = 10.0;      // ns, SCLK at 50 MHz
     localparam real SETTLE    = 2000.0;    // ns, OUT after a code change
     localparam real WATCHDOG  = 1.0e6;     // ns
+    localparam real POWER_DOWN = 20000.0;  // ns
+    localparam real WAKE_HOLD = 2000.0;    // ns, BLANK after PD falls
     localparam real REST_INPUT = 0.45;     // V, IN held at the reference
     localparam logic [4:0] MIDSCALE = 5'b10000;
 
@@ -16,6 +18,8 @@ module logic_tb;
     logic [4:0] code;
     logic       sdo;
     real        in_level = REST_INPUT;
+    logic       blank = 1'b0;
+    logic       power_down = 1'b0;
     real        out_level;
 
     logic [4:0] expected_code;             // drives the reference model
@@ -36,17 +40,21 @@ module logic_tb;
     );
 
     orgel_trim_model model (
-        .IN   (in_level),
-        .CODE (code),
-        .OUT  (out_level)
+        .IN    (in_level),
+        .CODE  (code),
+        .BLANK (blank),
+        .PD    (power_down),
+        .OUT   (out_level)
     );
 
     // A second model takes the code that the register should hold, so OUT is judged
     // through the model's ports alone and never through its parameter file.
     orgel_trim_model reference (
-        .IN   (in_level),
-        .CODE (expected_code),
-        .OUT  (expected_level)
+        .IN    (in_level),
+        .CODE  (expected_code),
+        .BLANK (blank),
+        .PD    (power_down),
+        .OUT   (expected_level)
     );
 
     // CHECKS
@@ -186,6 +194,22 @@ module logic_tb;
         release_reset("reset while SCLK is high after a load edge");
         shift_word(5'b11000);
         load_word("load of 11000 after reset");
+
+        // POWER-DOWN AND WAKE
+        // OUT is not defined in PD and the register keeps its code. After the wake
+        // sequence OUT follows the loaded code again, release step included.
+        shift_word(5'b00101);
+        load_word("load of 00101 before power-down");
+        blank = 1'b1;
+        power_down = 1'b1;
+        #POWER_DOWN;
+        check(out_level != out_level, $sformatf("in PD: OUT %.9f V, expected NaN", out_level));
+        check(code === 5'b00101, $sformatf("in PD: CODE %05b, expected 00101", code));
+        power_down = 1'b0;
+        #WAKE_HOLD blank = 1'b0;
+        #SETTLE check_out("after the wake");
+        check(code === 5'b00101, $sformatf("after the wake: CODE %05b, expected 00101", code));
+        load_word("load after the wake");
 
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);

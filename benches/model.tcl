@@ -47,6 +47,13 @@ set smallFall 700e-9
 set smallEnd  800e-9
 set stepStop 1200e-9
 
+# BLANK as in the overload bench, 2.7 us long. The release step is read 0.5 us after
+# BLANK falls, where the overload bench's window starts, and taken back to the fall
+# with r c2.
+set blankRise  1e-6
+set blankFall  3.7e-6
+set releaseAt  0.5e-6
+
 proc Fail {message} {
     puts stderr "model bench: $message"
     exit 1
@@ -248,10 +255,11 @@ proc Write {path parameters} {
 }
 
 proc Parameters {changes} {
-    global vref c1 c2 cin r a0 p1 p2 a2 a3 density swingLow swingHigh timestep offsets
+    global vref c1 c2 cin r a0 p1 p2 a2 a3 density swingLow swingHigh timestep offsets blankShift releaseStep
     set parameters [dict create vref $vref c1 $c1 c2 $c2 cin $cin r $r a0 $a0 p1 $p1 p2 $p2 \
         slew_rise 1e12 slew_fall 1e12 a2 $a2 a3 $a3 noise_density $density \
-        swing_low $swingLow swing_high $swingHigh timestep $timestep]
+        swing_low $swingLow swing_high $swingHigh timestep $timestep \
+        blank_shift $blankShift release_step $releaseStep]
     set code 0
     foreach offset $offsets {
         dict set parameters offset_$code $offset
@@ -350,6 +358,14 @@ if {$swingHigh > $askedHigh - 0.05 || $swingLow < $askedLow + 0.05} {
     Fail [format "OUT did not clip: %.4f V and %.4f V against %.4f V and %.4f V asked" \
         $swingLow $swingHigh $askedLow $askedHigh]
 }
+
+# BLANK AND RELEASE
+set blank [Spice blank model_blank.sp [list @RISE@ $blankRise @FALL@ $blankFall \
+    @STOP@ [expr {$blankFall + $releaseAt + 0.1e-6}] @REST_FROM@ [expr {$blankRise - 0.5e-6}] \
+    @REST_TO@ $blankRise @HELD_FROM@ [expr {$blankFall - 0.2e-6}] @HELD_TO@ $blankFall \
+    @READ_AT@ [expr {$blankFall + $releaseAt}]] {blank_shift release_left}]
+set blankShift [dict get $blank blank_shift]
+set releaseStep [expr {[dict get $blank release_left] * exp($releaseAt / ($r * $c2))}]
 
 # TONES ON TRANSISTORS
 lassign [Tone fit $fitPeak $frequency $toneStop $toneFrames] fitOutput fitInput
@@ -527,6 +543,8 @@ puts [format "output_noise_uvrms = %.3f" [expr {$outputNoise * 1e6}]]
 puts [format "swing_low_v = %.5f" $swingLow]
 puts [format "swing_high_v = %.5f" $swingHigh]
 puts [format "timestep_ns = %.4f" [expr {$timestep * 1e9}]]
+puts [format "blank_shift_mv = %.4f" [expr {$blankShift * 1e3}]]
+puts [format "release_step_mv = %.4f" [expr {$releaseStep * 1e3}]]
 set code 0
 foreach offset $offsets {
     puts [format "offset_%d_mv = %.5f" $code [expr {$offset * 1e3}]]

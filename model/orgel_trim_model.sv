@@ -4,10 +4,13 @@
 module orgel_trim_model (
     input  real        IN,     // V, the amplifier's input before C1
     input  logic [4:0] CODE,   // T4..T0
+    input  logic       BLANK,  // network held at rest, core follows VREF
+    input  logic       PD,     // power-down, OUT not defined
     output real        OUT     // V
 );
 
     localparam real PI = 3.14159265358979323846;
+    localparam real WAKE_HOLD = 2.0e-6;   // s, BLANK held high after PD falls
 
     // PARAMETERS
     real vref;
@@ -26,6 +29,8 @@ module orgel_trim_model (
     real swing_low;
     real swing_high;
     real timestep;
+    real blank_shift;          // V, OUT in BLANK less the rest
+    real release_step;         // V, OUT just after BLANK falls less the rest
     real offset [32];
 
     int  noise_on;
@@ -40,6 +45,10 @@ module orgel_trim_model (
     real         second;       // second stage
     real         output_level; // OUT after the output stage
     bit          started;
+    bit          defined;      // the network has been reset since the last PD
+    bit          blank_before;
+    bit          down_before;
+    real         woken_at;     // s, first step after PD fell
 
     real         total;        // c1 + c2 + cin
     real         first_share;  // share of its error that each pole closes in one step
@@ -49,7 +58,7 @@ module orgel_trim_model (
     logic [63:0] random_state;
 
     // PARAMETER FILE
-    localparam int NAMED = 16;
+    localparam int NAMED = 18;
     localparam int COUNT = NAMED + 32;
 
     real value [COUNT];
@@ -73,6 +82,8 @@ module orgel_trim_model (
             13:      return "swing_low";
             14:      return "swing_high";
             15:      return "timestep";
+            16:      return "blank_shift";
+            17:      return "release_step";
             default: return $sformatf("offset_%0d", index - NAMED);
         endcase
     endfunction
@@ -176,6 +187,8 @@ module orgel_trim_model (
         swing_low     = value[13];
         swing_high    = value[14];
         timestep      = value[15];
+        blank_shift   = value[16];
+        release_step  = value[17];
         for (int code = 0; code < 32; code++) begin
             offset[code] = value[NAMED + code];
         end
@@ -228,11 +241,15 @@ module orgel_trim_model (
         return radius * $cos(2.0 * PI * uniform());
     endfunction
 
+    function automatic real not_a_number();
+        return $bitstoreal(64'h7ff8_0000_0000_0000);
+    endfunction
+
     // REST AND LIMITS
     // A code with an unknown bit gives NaN, so that no level can be read from an unset register.
     function automatic real rest();
         if ($isunknown(CODE)) begin
-            return $bitstoreal(64'h7ff8_0000_0000_0000);
+            return not_a_number();
         end
         return vref + offset[CODE];
     endfunction
@@ -255,6 +272,30 @@ module orgel_trim_model (
         return most * $tanh(change / most);
     endfunction
 
+    // MODES
+    // BLANK closes SB1 and SB2, so C1 follows IN and OUT sits at its BLANK level. On
+    // release the switches' charge shifts OUT by release_step, which the pseudo-resistor
+    // removes with r c2. After PD, OUT stays undefined until BLANK is seen high WAKE_HOLD
+    // after PD fell (within one step), as the wake sequence needs.
+    task automatic blank_hold(real now);
+        charge       = -c1 * IN - c2 * blank_shift;                                         // C1 on IN, C2 on OUT
+        summing      = 0.0;
+        first        = blank_shift;
+        second       = blank_shift;
+        output_level = blank_shift;
+        started      = 1'b1;
+        if (now - woken_at >= WAKE_HOLD - timestep) begin
+            defined = 1'b1;
+        end
+    endtask
+
+    task automatic blank_release();
+        charge       = -c1 * IN - c2 * release_step;                                        // switch charge on INN
+        first        = release_step;
+        second       = release_step;
+        output_level = release_step;
+    endtask
+
     // ONE STEP
     // The first stage saturates at twice the output's swing about the rest, so OUT
     // clips on the output stage and the loop does not wind up while it does.
@@ -263,9 +304,32 @@ module orgel_trim_model (
         real low;
         real high;
         real drive;
+        real now;
+        now = $realtime * 1.0e-9;
+        if ($isunknown(BLANK) || $isunknown(PD) || PD) begin
+            defined      = 1'b0;
+            blank_before = 1'b0;
+            down_before  = 1'b1;
+            OUT          = not_a_number();
+            return;
+        end
+        if (down_before) begin
+            woken_at    = now;
+            down_before = 1'b0;
+        end
+        if (blank_before && !BLANK) begin
+            blank_release();
+        end
+        blank_before = BLANK;
+
         level = rest();
         low   = swing_low - level;
         high  = swing_high - level;
+        if (BLANK) begin
+            blank_hold(now);
+            OUT = defined ? level + output_level : not_a_number();
+            return;
+        end
         if (!started) begin
             charge  = -c1 * IN;
             started = 1'b1;
@@ -280,7 +344,7 @@ module orgel_trim_model (
                              low, high);                                                    // output stage
         charge       = charge + timestep * (output_level - summing) / r;                    // pseudo-resistor
 
-        OUT = level + output_level;
+        OUT = defined ? level + output_level : not_a_number();
     endtask
 
     // START AT REST
@@ -312,6 +376,10 @@ module orgel_trim_model (
         first        = 0.0;
         second       = 0.0;
         output_level = 0.0;
+        defined      = 1'b1;
+        blank_before = 1'b0;
+        down_before  = 1'b0;
+        woken_at     = -1.0;
         OUT          = rest();
 
         forever begin

@@ -8,13 +8,16 @@ module orgel_trim_model_tb;
     real        in_level;
     real        out_level;
     logic [4:0] code;
+    logic       blank;
+    logic       power_down;
 
-    orgel_trim_model model (.IN(in_level), .CODE(code), .OUT(out_level));
+    orgel_trim_model model (.IN(in_level), .CODE(code), .BLANK(blank), .PD(power_down), .OUT(out_level));
 
     // STIMULUS
     string  shape;        // tone or pwl
     string  samples;      // output file
     string  pwl_path;     // time and level pairs, one a line
+    string  modes_path;   // time, BLANK and PD (0, 1 or x), one change a line
     real    centre;       // V
     real    amplitude;    // V peak at IN
     real    frequency;    // Hz
@@ -25,6 +28,60 @@ module orgel_trim_model_tb;
 
     real pwl_time [$];
     real pwl_level [$];
+
+    real  mode_time [$];
+    logic mode_blank [$];
+    logic mode_down [$];
+
+    function automatic logic mode_bit(string text, string path);
+        if (text == "0") return 1'b0;
+        if (text == "1") return 1'b1;
+        if (text == "x") return 1'bx;
+        $fatal(1, "orgel_trim_model_tb: %s: mode %s is not 0, 1 or x", path, text);
+    endfunction
+
+    task automatic read_modes(string path);
+        int    file;
+        int    count;
+        string line;
+        string blank_text;
+        string down_text;
+        string extra;
+        real   time_point;
+        file = $fopen(path, "r");
+        if (file == 0) begin
+            $fatal(1, "orgel_trim_model_tb: %s can't be read", path);
+        end
+        while ($fgets(line, file) > 0) begin
+            extra = "";
+            count = $sscanf(line, "%f %s %s %s", time_point, blank_text, down_text, extra);
+            if (count == 3) begin
+                if (mode_time.size() > 0 && time_point <= mode_time[$]) begin
+                    $fatal(1, "orgel_trim_model_tb: %s: times must rise", path);
+                end
+                mode_time.push_back(time_point);
+                mode_blank.push_back(mode_bit(blank_text, path));
+                mode_down.push_back(mode_bit(down_text, path));
+            end else if (count == 4) begin
+                $fatal(1, "orgel_trim_model_tb: %s: %s follows the modes in line %s", path, extra, line);
+            end else if (count > 0) begin
+                $fatal(1, "orgel_trim_model_tb: %s: unreadable line %s", path, line);
+            end
+        end
+        $fclose(file);
+    endtask
+
+    // the last change at or before t, both low before the first
+    task automatic modes_at(real t);
+        blank = 1'b0;
+        power_down = 1'b0;
+        foreach (mode_time[i]) begin
+            if (mode_time[i] <= t) begin
+                blank = mode_blank[i];
+                power_down = mode_down[i];
+            end
+        end
+    endtask
 
     task automatic read_pwl(string path);
         int    file;
@@ -120,10 +177,15 @@ module orgel_trim_model_tb;
             read_pwl(pwl_path);
         end
 
+        if ($value$plusargs("modes=%s", modes_path)) begin
+            read_modes(modes_path);
+        end
+
         code = 5'(code_value);
         step = step_ps * 1.0e-12;
         every = sample_ps / step_ps;
         in_level = input_at(0.0);
+        modes_at(0.0);
         file = $fopen(samples, "w");
         if (file == 0) begin
             $fatal(1, "orgel_trim_model_tb: %s can't be written", samples);
@@ -135,6 +197,7 @@ module orgel_trim_model_tb;
                 $fwrite(file, "%.12e %.12e %.12e\n", k * step, in_level, out_level);
             end
             in_level = input_at((k + 1) * step);
+            modes_at((k + 1) * step);
             #(step_ps * 1ps);
         end
         $fclose(file);

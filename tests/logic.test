@@ -172,10 +172,11 @@ test logic-icarus-2 {a register that resets to 00000 fails} -body {
         [regexp {CODE 00000 in reset, expected 10000} $output]
 } -result {1 1}
 
+# 16 words of the sweep, two loads of 01101, one of 10010, and 00101 before and after the wake
 test logic-icarus-3 {crossed low bits fail OUT at every word whose two low bits differ} -body {
     set output [simulate crossed [planted crossed] +model=$parameters +noise=0 +tolerance=1e-5]
     regexp -all {: OUT } $output
-} -result 19
+} -result 22
 
 test logic-icarus-4 {a parameter file with no offset_7 stops the testbench} -body {
     set channel [open $parameters]

@@ -528,6 +528,153 @@ test model-loop-1 {a 3 MHz tone distorts more than a 1 MHz one by |1 + T| at 2 a
     removeFile second_only.txt
 } -result {1 1}
 
+# MODES
+# The modes file holds one change a line: time, BLANK and PD. OUT is read as text,
+# because an undefined OUT is written as NaN.
+proc modes {name lines} {
+    makeFile [join $lines \n] $name
+}
+
+proc modeRun {arguments modesFile {parameterFile {}}} {
+    global simulation parameters
+    if {$parameterFile eq ""} {
+        set parameterFile $parameters
+    }
+    set samples [file join [temporaryDirectory] model_samples.txt]
+    file delete $samples
+    exec vvp -n $simulation +model=$parameterFile +samples=$samples +step_ps=100 +sample_ps=10000 \
+        +modes=$modesFile {*}$arguments 2>@1
+    set channel [open $samples]
+    set rows {}
+    foreach line [split [string trim [read $channel]] \n] {
+        lassign $line time input output
+        lappend rows [list $time $output]
+    }
+    close $channel
+    file delete $samples
+    return $rows
+}
+
+proc undefined {value} {
+    expr {![string is double -strict $value] || $value != $value}
+}
+
+# every OUT from one time to another: 1 if all are NaN, 0 if none is, else mixed
+proc undefinedFrom {rows from to} {
+    set seen {}
+    foreach row $rows {
+        lassign $row time output
+        if {$time >= $from && $time <= $to} {
+            lappend seen [undefined $output]
+        }
+    }
+    if {[llength $seen] == 0} {
+        error "no sample from $from to $to"
+    }
+    set count [tcl::mathop::+ {*}$seen]
+    expr {$count == [llength $seen] ? 1 : ($count == 0 ? 0 : "mixed")}
+}
+
+proc valueAt {rows at} {
+    foreach row $rows {
+        lassign $row time output
+        if {abs($time - $at) < 1e-12} {
+            return $output
+        }
+    }
+    error "no sample at $at"
+}
+
+test model-blank-1 {in BLANK OUT sits at rest plus blank_shift while IN steps by 0.3 V} -constraints icarus -body {
+    set path [makeFile "0 0.45\n2e-6 0.45\n2.001e-6 0.75\n10e-6 0.75" blank_step.txt]
+    set rows [modeRun [list +noise=0 +shape=pwl +pwl=$path +stop=2.9e-6] \
+        [modes blank_1.txt {{1e-6 1 0} {3e-6 0 0}}]]
+    list [near [valueAt $rows 0.5e-6] 0.45 1e-12] [near [valueAt $rows 1.5e-6] 0.4502 1e-9] \
+        [near [valueAt $rows 2.5e-6] 0.4502 1e-9]
+} -cleanup {
+    removeFile blank_step.txt
+    removeFile blank_1.txt
+} -result {1 1 1}
+
+# With r = 1 Mohm, r c2 is 1 us lengthened as in model-step-1. IN's new DC level is
+# held by C1 from the BLANK, so OUT returns to its rest.
+test model-blank-2 {on release OUT steps by release_step and decays with r c2 to its rest} -constraints icarus -body {
+    set path [makeFile "0 0.45\n2e-6 0.45\n2.001e-6 0.75\n20e-6 0.75" blank_step.txt]
+    set rows [modeRun [list +noise=0 +shape=pwl +pwl=$path +stop=12e-6] \
+        [modes blank_2.txt {{1e-6 1 0} {3e-6 0 0}}] [broken fast_corner.txt {^r .*$} {r 1e6}]]
+    set early [expr {[valueAt $rows 3.5e-6] - 0.45}]
+    set late [expr {[valueAt $rows 5.5e-6] - 0.45}]
+    set constant [expr {2e-6 / log($early / $late)}]
+    set expected [expr {1e6 * (1e-12 + 3.25e-12 / 400) / (1 + 1 / 400.0)}]
+    set jump [expr {$early / exp(-0.5e-6 / $expected)}]
+    list [near $constant $expected [expr {0.01 * $expected}]] [near $jump 0.003 0.00006] \
+        [near [valueAt $rows 12e-6] 0.45 0.00005]
+} -cleanup {
+    removeFile blank_step.txt
+    removeFile blank_2.txt
+    removeFile fast_corner.txt
+} -result {1 1 1}
+
+test model-blank-3 {a negative release step keeps its sign} -constraints icarus -body {
+    set rows [modeRun [list +noise=0 +shape=pwl +pwl=[flat 0.45 10e-6] +stop=4e-6] \
+        [modes blank_3.txt {{1e-6 1 0} {3e-6 0 0}}] [broken negative.txt {^release_step .*$} {release_step -0.002}]]
+    set value [expr {[valueAt $rows 3.01e-6] - 0.45}]
+    list [expr {$value < -0.0019 && $value > -0.0021}]
+} -cleanup {
+    removeFile blank_3.txt
+    removeFile negative.txt
+} -result 1
+
+test model-pd-1 {PD leaves OUT undefined, and the wake sequence brings back the rest of the code} -constraints icarus -body {
+    set rows [modeRun [list +noise=0 +shape=pwl +pwl=[flat 0.45 40e-6] +stop=30e-6 +code=5] \
+        [modes pd_1.txt {{1e-6 1 1} {5e-6 1 0} {7e-6 0 0}}] [broken fast_corner.txt {^r .*$} {r 1e6}]]
+    list [undefinedFrom $rows 0 0.99e-6] [undefinedFrom $rows 1.01e-6 6.9e-6] [undefinedFrom $rows 7.01e-6 30e-6] \
+        [near [valueAt $rows 7.01e-6] 0.442 0.0001] [near [valueAt $rows 30e-6] 0.439 1e-6]
+} -cleanup {
+    removeFile pd_1.txt
+    removeFile fast_corner.txt
+} -result {0 1 0 1 1}
+
+test model-pd-2 {BLANK that falls 1 us after PD leaves OUT undefined until a BLANK of its own} -constraints icarus -body {
+    set rows [modeRun [list +noise=0 +shape=pwl +pwl=[flat 0.45 40e-6] +stop=20e-6] \
+        [modes pd_2.txt {{1e-6 1 1} {5e-6 1 0} {6e-6 0 0} {12e-6 1 0} {13e-6 0 0}}]]
+    list [undefinedFrom $rows 6.01e-6 11.99e-6] [undefinedFrom $rows 12.01e-6 20e-6]
+} -cleanup {
+    removeFile pd_2.txt
+} -result {1 0}
+
+test model-pd-3 {PD falling with BLANK low leaves OUT undefined} -constraints icarus -body {
+    set rows [modeRun [list +noise=0 +shape=pwl +pwl=[flat 0.45 40e-6] +stop=10e-6] \
+        [modes pd_3.txt {{1e-6 0 1} {5e-6 0 0}}]]
+    undefinedFrom $rows 5.01e-6 10e-6
+} -cleanup {
+    removeFile pd_3.txt
+} -result 1
+
+test model-pd-4 {an unknown BLANK or PD gives an undefined OUT} -constraints icarus -body {
+    set blank [modeRun [list +noise=0 +shape=pwl +pwl=[flat 0.45 40e-6] +stop=3e-6] \
+        [modes pd_4a.txt {{1e-6 x 0} {2e-6 0 0}}]]
+    set down [modeRun [list +noise=0 +shape=pwl +pwl=[flat 0.45 40e-6] +stop=3e-6] \
+        [modes pd_4b.txt {{1e-6 0 x} {2e-6 0 0}}]]
+    list [undefinedFrom $blank 1.01e-6 1.99e-6] [undefinedFrom $blank 2.01e-6 3e-6] \
+        [undefinedFrom $down 1.01e-6 1.99e-6] [undefinedFrom $down 2.01e-6 3e-6]
+} -cleanup {
+    removeFile pd_4a.txt
+    removeFile pd_4b.txt
+} -result {1 1 1 1}
+
+test model-pd-5 {a modes line that is not 0, 1 or x stops the run} -constraints icarus -body {
+    modeRun [list +noise=0 +shape=pwl +pwl=[flat 0.45 40e-6] +stop=3e-6] [modes pd_5.txt {{1e-6 1 high}}]
+} -cleanup {
+    removeFile pd_5.txt
+} -returnCodes error -match glob -result {*mode high is not 0, 1 or x*}
+
+test model-pd-6 {a missing release_step stops the run} -constraints icarus -body {
+    model {+noise=0 +shape=tone +amplitude=0.1 +frequency=1e6 +stop=1e-6} [broken no_release.txt {^release_step .*$} {}]
+} -cleanup {
+    removeFile no_release.txt
+} -returnCodes error -match glob -result {*has no release_step*}
+
 # PARAMETER FILE ERRORS
 test model-8 {a missing offset stops the run} -constraints icarus -body {
     model {+noise=0 +shape=tone +amplitude=0.1 +frequency=1e6 +stop=1e-6} [broken missing.txt {^offset_17 .*$} {}]

@@ -761,9 +761,13 @@ proc divider {name seed celsius {section mos_tt_mismatch}} {
     deck reader_divider.sp $name @SEED@ $seed @TEMP@ $celsius @SECTION@ $section
 }
 
+# Started as the trim bench starts its readers, with the supply set by alter, so that
+# both take the same path to the operating point.
 proc readCode {path code args} {
+    set volts [expr {[dict exists $args -high] ? [dict get $args -high] : 1.2}]
     set reader [orgel_trim::ngspice::start $path -directory [file dirname $path] {*}$args]
     try {
+        $reader send "alter vdd dc=$volts"
         $reader apply $code
         return [$reader read]
     } finally {
