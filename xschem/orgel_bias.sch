@@ -38,10 +38,10 @@ C {lab_pin.sym} 340 0 0 0 {name=l14 lab=IBIAS}
 C {lab_pin.sym} 380 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 380 0 0 1 {name=l16 lab=VSS}
 
-T {NBIAS filter: long triode NMOS, about 1 Mohm} 0 130 0 0 0.25 0.25 {}
+T {NBIAS filter: long triode NMOS, about 1 Mohm, opened in PD} 0 130 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNR l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l17 lab=IBIAS}
-C {lab_pin.sym} -20 200 0 0 {name=l18 lab=VDD}
+C {lab_pin.sym} -20 200 0 0 {name=l18 lab=PD_N}
 C {lab_pin.sym} 20 230 0 1 {name=l19 lab=NBIAS}
 C {lab_pin.sym} 20 200 0 1 {name=l20 lab=VSS}
 T {NBIAS filter: NMOS gate capacitor, about 1.4 pF} 200 130 0 0 0.25 0.25 {}
@@ -53,33 +53,33 @@ C {lab_pin.sym} 260 200 0 1 {name=l24 lab=VSS}
 
 T {PBIAS sink, 6 units for 16 uA} 0 330 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MN2A l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l25 lab=PBIAS}
+C {lab_pin.sym} 20 370 0 1 {name=l25 lab=PBIAS_SINK}
 C {lab_pin.sym} -20 400 0 0 {name=l26 lab=NBIAS}
 C {lab_pin.sym} 20 430 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 20 400 0 1 {name=l28 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 400 0 0 {name=MN2B l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 140 370 0 1 {name=l29 lab=PBIAS}
+C {lab_pin.sym} 140 370 0 1 {name=l29 lab=PBIAS_SINK}
 C {lab_pin.sym} 100 400 0 0 {name=l30 lab=NBIAS}
 C {lab_pin.sym} 140 430 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 140 400 0 1 {name=l32 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 400 0 0 {name=MN2C l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 370 0 1 {name=l33 lab=PBIAS}
+C {lab_pin.sym} 260 370 0 1 {name=l33 lab=PBIAS_SINK}
 C {lab_pin.sym} 220 400 0 0 {name=l34 lab=NBIAS}
 C {lab_pin.sym} 260 430 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 260 400 0 1 {name=l36 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 400 0 0 {name=MN2D l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 370 0 1 {name=l37 lab=PBIAS}
+C {lab_pin.sym} 380 370 0 1 {name=l37 lab=PBIAS_SINK}
 C {lab_pin.sym} 340 400 0 0 {name=l38 lab=NBIAS}
 C {lab_pin.sym} 380 430 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 380 400 0 1 {name=l40 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 400 0 0 {name=MN2E l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 370 0 1 {name=l41 lab=PBIAS}
+C {lab_pin.sym} 500 370 0 1 {name=l41 lab=PBIAS_SINK}
 C {lab_pin.sym} 460 400 0 0 {name=l42 lab=NBIAS}
 C {lab_pin.sym} 500 430 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 500 400 0 1 {name=l44 lab=VSS}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MN2F l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 370 0 1 {name=l61 lab=PBIAS}
+C {lab_pin.sym} 620 370 0 1 {name=l61 lab=PBIAS_SINK}
 C {lab_pin.sym} 580 400 0 0 {name=l62 lab=NBIAS}
 C {lab_pin.sym} 620 430 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 620 400 0 1 {name=l64 lab=VSS}
@@ -92,8 +92,42 @@ C {lab_pin.sym} 20 600 0 1 {name=l48 lab=VDD}
 
 T {IPR sink for the pseudo-resistor's gate follower: one unit, 2.7 uA} 0 730 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MNI l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=l49 lab=IPR}
+C {lab_pin.sym} 20 770 0 1 {name=l49 lab=IPR_SINK}
 C {lab_pin.sym} -20 800 0 0 {name=l50 lab=NBIAS}
 C {lab_pin.sym} 20 830 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 20 800 0 1 {name=l52 lab=VSS}
 
+T {POWER-DOWN} 0 930 0 0 0.4 0.4 {}
+T {PD holds NBIAS on MNC: MNR opens, and MSP and MSI cut the MN2 and MNI loads.
+PD pulls PBIAS to VDD (MPB, stage1 M5, stage2 M7, DAC MRTAIL and MCASBIAS off)
+and IPR to VDD (feedback MPD and MPS off). IBIAS still flows to VSS through MN1.
+Gate current moves the held NBIAS by 36 to 80 mV in 100 us (ss_1v14_0c to ff_1v26_85c),
+and MNR brings it back within about 1 us of waking, before BLANK falls.} 0 970 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 40 1100 0 0 {name=XPDINV VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 0 1100 0 0 {name=l65 lab=PD}
+C {lab_pin.sym} 80 1100 0 1 {name=l66 lab=PD_N}
+
+T {MSP, MSI: drain switches of the sinks, 40 to 55 mV of drop over the corners. MN2 and MNI
+drains stay 0.14 V or more above NBIAS, so the mirror keeps its ratio.} 0 1330 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1420 0 0 {name=MSP l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1390 0 1 {name=l71 lab=PBIAS}
+C {lab_pin.sym} -20 1420 0 0 {name=l72 lab=PD_N}
+C {lab_pin.sym} 20 1450 0 1 {name=l73 lab=PBIAS_SINK}
+C {lab_pin.sym} 20 1420 0 1 {name=l74 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1420 0 0 {name=MSI l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 1390 0 1 {name=l75 lab=IPR}
+C {lab_pin.sym} 220 1420 0 0 {name=l76 lab=PD_N}
+C {lab_pin.sym} 260 1450 0 1 {name=l77 lab=IPR_SINK}
+C {lab_pin.sym} 260 1420 0 1 {name=l78 lab=VSS}
+
+T {MPP, MPI: pull-ups of the PMOS gate lines, small because nothing loads them in PD} 0 1530 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MPP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1630 0 1 {name=l79 lab=PBIAS}
+C {lab_pin.sym} -20 1600 0 0 {name=l80 lab=PD_N}
+C {lab_pin.sym} 20 1570 0 1 {name=l81 lab=VDD}
+C {lab_pin.sym} 20 1600 0 1 {name=l82 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 1600 0 0 {name=MPI l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 1630 0 1 {name=l83 lab=IPR}
+C {lab_pin.sym} 220 1600 0 0 {name=l84 lab=PD_N}
+C {lab_pin.sym} 260 1570 0 1 {name=l85 lab=VDD}
+C {lab_pin.sym} 260 1600 0 1 {name=l86 lab=VDD}

@@ -272,7 +272,7 @@ C {lab_pin.sym} 860 260 0 1 {name=l180 lab=VDD}
 T {MFILTER, CFILTER: 1.45 Mohm in triode and 5 pF of MIM to VDD, 22 kHz (20 to 23 kHz over ss and ff)} 0 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 360 0 0 {name=MFILTER l=30u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 330 0 1 {name=l181 lab=PREF}
-C {lab_pin.sym} 1180 360 0 0 {name=l182 lab=VDD}
+C {lab_pin.sym} 1180 360 0 0 {name=l182 lab=PD_N}
 C {lab_pin.sym} 1220 390 0 1 {name=l183 lab=PLINE}
 C {lab_pin.sym} 1220 360 0 1 {name=l184 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1400 360 0 0 {name=CFILTER model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
@@ -435,68 +435,147 @@ C {lab_pin.sym} 1780 1360 0 0 {name=l308 lab=PLINE}
 C {lab_pin.sym} 1820 1330 0 1 {name=l309 lab=VDD}
 C {lab_pin.sym} 1820 1360 0 1 {name=l310 lab=VDD}
 T {MLEGA, MOUT: small NMOS, VGS of 0.8 V when on and -0.4 V when off at nodes near 0.4 V} 2000 440 0 0 0.2 0.2 {}
+T {XNOROUT, XNORLEGA: MOUT on for Tk low and MLEGA for Tk high, both open in PD so that the units take nothing from the held PLINE} 2000 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 560 0 0 {name=MLEGA0 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 530 0 1 {name=l311 lab=LEGA}
-C {lab_pin.sym} 1980 560 0 0 {name=l312 lab=T0}
+C {lab_pin.sym} 1980 560 0 0 {name=l312 lab=STEER_LEGA0}
 C {lab_pin.sym} 2020 590 0 1 {name=l313 lab=GROUP0}
 C {lab_pin.sym} 2020 560 0 1 {name=l314 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 560 0 0 {name=MOUT0 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 530 0 1 {name=l315 lab=OUT1}
-C {lab_pin.sym} 2180 560 0 0 {name=l316 lab=T0_N}
+C {lab_pin.sym} 2180 560 0 0 {name=l316 lab=STEER_OUT0}
 C {lab_pin.sym} 2220 590 0 1 {name=l317 lab=GROUP0}
 C {lab_pin.sym} 2220 560 0 1 {name=l318 lab=VSS}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2400 560 0 0 {name=XINV0 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 2360 560 0 0 {name=l319 lab=T0}
-C {lab_pin.sym} 2440 560 0 1 {name=l320 lab=T0_N}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 2500 560 0 0 {name=XNOROUT0 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 2440 540 0 0 {name=l319 lab=T0}
+C {lab_pin.sym} 2440 580 0 0 {name=l320 lab=PD}
+C {lab_pin.sym} 2560 560 0 1 {name=l321 lab=STEER_OUT0}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 2800 560 0 0 {name=XNORLEGA0 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 2740 540 0 0 {name=l322 lab=STEER_OUT0}
+C {lab_pin.sym} 2740 580 0 0 {name=l323 lab=PD}
+C {lab_pin.sym} 2860 560 0 1 {name=l324 lab=STEER_LEGA0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 760 0 0 {name=MLEGA1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 730 0 1 {name=l321 lab=LEGA}
-C {lab_pin.sym} 1980 760 0 0 {name=l322 lab=T1}
-C {lab_pin.sym} 2020 790 0 1 {name=l323 lab=GROUP1}
-C {lab_pin.sym} 2020 760 0 1 {name=l324 lab=VSS}
+C {lab_pin.sym} 2020 730 0 1 {name=l325 lab=LEGA}
+C {lab_pin.sym} 1980 760 0 0 {name=l326 lab=STEER_LEGA1}
+C {lab_pin.sym} 2020 790 0 1 {name=l327 lab=GROUP1}
+C {lab_pin.sym} 2020 760 0 1 {name=l328 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 760 0 0 {name=MOUT1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 730 0 1 {name=l325 lab=OUT1}
-C {lab_pin.sym} 2180 760 0 0 {name=l326 lab=T1_N}
-C {lab_pin.sym} 2220 790 0 1 {name=l327 lab=GROUP1}
-C {lab_pin.sym} 2220 760 0 1 {name=l328 lab=VSS}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2400 760 0 0 {name=XINV1 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 2360 760 0 0 {name=l329 lab=T1}
-C {lab_pin.sym} 2440 760 0 1 {name=l330 lab=T1_N}
+C {lab_pin.sym} 2220 730 0 1 {name=l329 lab=OUT1}
+C {lab_pin.sym} 2180 760 0 0 {name=l330 lab=STEER_OUT1}
+C {lab_pin.sym} 2220 790 0 1 {name=l331 lab=GROUP1}
+C {lab_pin.sym} 2220 760 0 1 {name=l332 lab=VSS}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 2500 760 0 0 {name=XNOROUT1 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 2440 740 0 0 {name=l333 lab=T1}
+C {lab_pin.sym} 2440 780 0 0 {name=l334 lab=PD}
+C {lab_pin.sym} 2560 760 0 1 {name=l335 lab=STEER_OUT1}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 2800 760 0 0 {name=XNORLEGA1 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 2740 740 0 0 {name=l336 lab=STEER_OUT1}
+C {lab_pin.sym} 2740 780 0 0 {name=l337 lab=PD}
+C {lab_pin.sym} 2860 760 0 1 {name=l338 lab=STEER_LEGA1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 960 0 0 {name=MLEGA2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 930 0 1 {name=l331 lab=LEGA}
-C {lab_pin.sym} 1980 960 0 0 {name=l332 lab=T2}
-C {lab_pin.sym} 2020 990 0 1 {name=l333 lab=GROUP2}
-C {lab_pin.sym} 2020 960 0 1 {name=l334 lab=VSS}
+C {lab_pin.sym} 2020 930 0 1 {name=l339 lab=LEGA}
+C {lab_pin.sym} 1980 960 0 0 {name=l340 lab=STEER_LEGA2}
+C {lab_pin.sym} 2020 990 0 1 {name=l341 lab=GROUP2}
+C {lab_pin.sym} 2020 960 0 1 {name=l342 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 960 0 0 {name=MOUT2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 930 0 1 {name=l335 lab=OUT1}
-C {lab_pin.sym} 2180 960 0 0 {name=l336 lab=T2_N}
-C {lab_pin.sym} 2220 990 0 1 {name=l337 lab=GROUP2}
-C {lab_pin.sym} 2220 960 0 1 {name=l338 lab=VSS}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2400 960 0 0 {name=XINV2 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 2360 960 0 0 {name=l339 lab=T2}
-C {lab_pin.sym} 2440 960 0 1 {name=l340 lab=T2_N}
+C {lab_pin.sym} 2220 930 0 1 {name=l343 lab=OUT1}
+C {lab_pin.sym} 2180 960 0 0 {name=l344 lab=STEER_OUT2}
+C {lab_pin.sym} 2220 990 0 1 {name=l345 lab=GROUP2}
+C {lab_pin.sym} 2220 960 0 1 {name=l346 lab=VSS}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 2500 960 0 0 {name=XNOROUT2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 2440 940 0 0 {name=l347 lab=T2}
+C {lab_pin.sym} 2440 980 0 0 {name=l348 lab=PD}
+C {lab_pin.sym} 2560 960 0 1 {name=l349 lab=STEER_OUT2}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 2800 960 0 0 {name=XNORLEGA2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 2740 940 0 0 {name=l350 lab=STEER_OUT2}
+C {lab_pin.sym} 2740 980 0 0 {name=l351 lab=PD}
+C {lab_pin.sym} 2860 960 0 1 {name=l352 lab=STEER_LEGA2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1160 0 0 {name=MLEGA3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1130 0 1 {name=l341 lab=LEGA}
-C {lab_pin.sym} 1980 1160 0 0 {name=l342 lab=T3}
-C {lab_pin.sym} 2020 1190 0 1 {name=l343 lab=GROUP3}
-C {lab_pin.sym} 2020 1160 0 1 {name=l344 lab=VSS}
+C {lab_pin.sym} 2020 1130 0 1 {name=l353 lab=LEGA}
+C {lab_pin.sym} 1980 1160 0 0 {name=l354 lab=STEER_LEGA3}
+C {lab_pin.sym} 2020 1190 0 1 {name=l355 lab=GROUP3}
+C {lab_pin.sym} 2020 1160 0 1 {name=l356 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1160 0 0 {name=MOUT3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 1130 0 1 {name=l345 lab=OUT1}
-C {lab_pin.sym} 2180 1160 0 0 {name=l346 lab=T3_N}
-C {lab_pin.sym} 2220 1190 0 1 {name=l347 lab=GROUP3}
-C {lab_pin.sym} 2220 1160 0 1 {name=l348 lab=VSS}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2400 1160 0 0 {name=XINV3 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 2360 1160 0 0 {name=l349 lab=T3}
-C {lab_pin.sym} 2440 1160 0 1 {name=l350 lab=T3_N}
+C {lab_pin.sym} 2220 1130 0 1 {name=l357 lab=OUT1}
+C {lab_pin.sym} 2180 1160 0 0 {name=l358 lab=STEER_OUT3}
+C {lab_pin.sym} 2220 1190 0 1 {name=l359 lab=GROUP3}
+C {lab_pin.sym} 2220 1160 0 1 {name=l360 lab=VSS}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 2500 1160 0 0 {name=XNOROUT3 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 2440 1140 0 0 {name=l361 lab=T3}
+C {lab_pin.sym} 2440 1180 0 0 {name=l362 lab=PD}
+C {lab_pin.sym} 2560 1160 0 1 {name=l363 lab=STEER_OUT3}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 2800 1160 0 0 {name=XNORLEGA3 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 2740 1140 0 0 {name=l364 lab=STEER_OUT3}
+C {lab_pin.sym} 2740 1180 0 0 {name=l365 lab=PD}
+C {lab_pin.sym} 2860 1160 0 1 {name=l366 lab=STEER_LEGA3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1360 0 0 {name=MLEGA4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1330 0 1 {name=l351 lab=LEGA}
-C {lab_pin.sym} 1980 1360 0 0 {name=l352 lab=T4}
-C {lab_pin.sym} 2020 1390 0 1 {name=l353 lab=GROUP4}
-C {lab_pin.sym} 2020 1360 0 1 {name=l354 lab=VSS}
+C {lab_pin.sym} 2020 1330 0 1 {name=l367 lab=LEGA}
+C {lab_pin.sym} 1980 1360 0 0 {name=l368 lab=STEER_LEGA4}
+C {lab_pin.sym} 2020 1390 0 1 {name=l369 lab=GROUP4}
+C {lab_pin.sym} 2020 1360 0 1 {name=l370 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1360 0 0 {name=MOUT4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 1330 0 1 {name=l355 lab=OUT1}
-C {lab_pin.sym} 2180 1360 0 0 {name=l356 lab=T4_N}
-C {lab_pin.sym} 2220 1390 0 1 {name=l357 lab=GROUP4}
-C {lab_pin.sym} 2220 1360 0 1 {name=l358 lab=VSS}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2400 1360 0 0 {name=XINV4 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 2360 1360 0 0 {name=l359 lab=T4}
-C {lab_pin.sym} 2440 1360 0 1 {name=l360 lab=T4_N}
+C {lab_pin.sym} 2220 1330 0 1 {name=l371 lab=OUT1}
+C {lab_pin.sym} 2180 1360 0 0 {name=l372 lab=STEER_OUT4}
+C {lab_pin.sym} 2220 1390 0 1 {name=l373 lab=GROUP4}
+C {lab_pin.sym} 2220 1360 0 1 {name=l374 lab=VSS}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 2500 1360 0 0 {name=XNOROUT4 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 2440 1340 0 0 {name=l375 lab=T4}
+C {lab_pin.sym} 2440 1380 0 0 {name=l376 lab=PD}
+C {lab_pin.sym} 2560 1360 0 1 {name=l377 lab=STEER_OUT4}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 2800 1360 0 0 {name=XNORLEGA4 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 2740 1340 0 0 {name=l378 lab=STEER_OUT4}
+C {lab_pin.sym} 2740 1380 0 0 {name=l379 lab=PD}
+C {lab_pin.sym} 2860 1360 0 1 {name=l380 lab=STEER_LEGA4}
+T {PD holds PLINE on CFILTER with MFILTER and every MLEGA and MOUT open, so MUNIT passes nothing.} 0 1600 0 0 0.2 0.2 {}
+T {PD pulls PREF to VDD (MREF off), CASCODE_GATE to VSS (MCASDIODE, MCASCODE off),} 0 1620 0 0 0.2 0.2 {}
+T {REPLICA_A to VSS (MNA, MNB off) and REPLICA_B to VSS (MND, MNE off). PBIAS at VDD from orgel_bias turns off MRTAIL and MCASBIAS.} 0 1640 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 1760 0 0 {name=XPDINV VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -40 1760 0 0 {name=l381 lab=PD}
+C {lab_pin.sym} 40 1760 0 1 {name=l382 lab=PD_N}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1760 0 0 {name=MPDREF l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1790 0 1 {name=l383 lab=PREF}
+C {lab_pin.sym} 180 1760 0 0 {name=l384 lab=PD_N}
+C {lab_pin.sym} 220 1730 0 1 {name=l385 lab=VDD}
+C {lab_pin.sym} 220 1760 0 1 {name=l386 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1760 0 0 {name=MPDCASCODE l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1730 0 1 {name=l387 lab=CASCODE_GATE}
+C {lab_pin.sym} 380 1760 0 0 {name=l388 lab=PD}
+C {lab_pin.sym} 420 1790 0 1 {name=l389 lab=VSS}
+C {lab_pin.sym} 420 1760 0 1 {name=l390 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1760 0 0 {name=MPDREPLICAA l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1730 0 1 {name=l391 lab=REPLICA_A}
+C {lab_pin.sym} 580 1760 0 0 {name=l392 lab=PD}
+C {lab_pin.sym} 620 1790 0 1 {name=l393 lab=VSS}
+C {lab_pin.sym} 620 1760 0 1 {name=l394 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1760 0 0 {name=MPDREPLICAB l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1730 0 1 {name=l395 lab=REPLICA_B}
+C {lab_pin.sym} 780 1760 0 0 {name=l396 lab=PD}
+C {lab_pin.sym} 820 1790 0 1 {name=l397 lab=VSS}
+C {lab_pin.sym} 820 1760 0 1 {name=l398 lab=VSS}
+T {The units' gate current moves the held PLINE by 10 mV (tt) to 23 mV (ff_1v26_85c) in 100 us of PD, too much for MFILTER to remove before BLANK falls.} 0 1860 0 0 0.2 0.2 {}
+T {MREFRESH therefore shorts MFILTER from PD falling until WAKE_TIMER, charged by MWAKECHARGE (the current of MCASBIAS), crosses the NOR threshold.} 0 1880 0 0 0.2 0.2 {}
+T {MWAKECAP sets that to 1.0 to 1.35 us over ss_1v14_0c, tt and ff_1v26_85c, so REFRESH ends with BLANK still high. It also runs once at power-up.} 0 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1960 0 0 {name=MWAKERESET l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1930 0 1 {name=l399 lab=WAKE_TIMER}
+C {lab_pin.sym} -20 1960 0 0 {name=l400 lab=PD}
+C {lab_pin.sym} 20 1990 0 1 {name=l401 lab=VSS}
+C {lab_pin.sym} 20 1960 0 1 {name=l402 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1960 0 0 {name=MWAKECHARGE l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1990 0 1 {name=l403 lab=WAKE_TIMER}
+C {lab_pin.sym} 180 1960 0 0 {name=l404 lab=PBIAS}
+C {lab_pin.sym} 220 1930 0 1 {name=l405 lab=VDD}
+C {lab_pin.sym} 220 1960 0 1 {name=l406 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1960 0 0 {name=MWAKECAP l=16u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1930 0 1 {name=l407 lab=VSS}
+C {lab_pin.sym} 380 1960 0 0 {name=l408 lab=WAKE_TIMER}
+C {lab_pin.sym} 420 1990 0 1 {name=l409 lab=VSS}
+C {lab_pin.sym} 420 1960 0 1 {name=l410 lab=VSS}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 700 1960 0 0 {name=XNORREFRESH VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 640 1940 0 0 {name=l411 lab=WAKE_TIMER}
+C {lab_pin.sym} 640 1980 0 0 {name=l412 lab=PD}
+C {lab_pin.sym} 760 1960 0 1 {name=l413 lab=REFRESH}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1960 0 0 {name=MREFRESH l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1930 0 1 {name=l414 lab=PREF}
+C {lab_pin.sym} 980 1960 0 0 {name=l415 lab=REFRESH}
+C {lab_pin.sym} 1020 1990 0 1 {name=l416 lab=PLINE}
+C {lab_pin.sym} 1020 1960 0 1 {name=l417 lab=VSS}

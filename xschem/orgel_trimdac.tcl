@@ -63,6 +63,13 @@ proc inverter {x y name a y_net} {
     label [expr {$x + 40}] $y $y_net
 }
 
+proc nor2 {x y name a b y_net} {
+    emit "C {sg13g2_stdcells/sg13g2_nor2_1.sym} $x $y 0 0 {name=$name VDD=VDD VSS=VSS prefix=sg13g2_ }"
+    label [expr {$x - 60}] [expr {$y - 20}] $a 0
+    label [expr {$x - 60}] [expr {$y + 20}] $b 0
+    label [expr {$x + 60}] $y $y_net
+}
+
 # HEADER AND PORTS
 emit "v {xschem version=3.4.7 file_version=1.2}"
 emit "G {}"
@@ -131,7 +138,7 @@ for {set i 0} {$i < $reference_copies} {incr i} {
 
 # BIAS LINE FILTER
 note 0 280 "MFILTER, CFILTER: 1.45 Mohm in triode and 5 pF of MIM to VDD, 22 kHz (20 to 23 kHz over ss and ff)"
-nmos 1200 360 MFILTER 0.15u $filter_l 1 PREF VDD PLINE VSS
+nmos 1200 360 MFILTER 0.15u $filter_l 1 PREF PD_N PLINE VSS
 cmim 1400 360 CFILTER $cap_side $cap_side PLINE VDD
 
 # UNIT SOURCES
@@ -147,11 +154,33 @@ for {set bit 0} {$bit < 5} {incr bit} {
 
 # STEERING SWITCHES
 note 2000 440 "MLEGA, MOUT: small NMOS, VGS of 0.8 V when on and -0.4 V when off at nodes near 0.4 V"
+note 2000 460 "XNOROUT, XNORLEGA: MOUT on for Tk low and MLEGA for Tk high, both open in PD so that the units take nothing from the held PLINE"
 for {set bit 0} {$bit < 5} {incr bit} {
     set y [expr {560 + $bit * 200}]
-    nmos 2000 $y MLEGA$bit 0.5u 0.5u 1 LEGA T$bit GROUP$bit VSS
-    nmos 2200 $y MOUT$bit 0.5u 0.5u 1 OUT1 T${bit}_N GROUP$bit VSS
-    inverter 2400 $y XINV$bit T$bit T${bit}_N
+    nmos 2000 $y MLEGA$bit 0.5u 0.5u 1 LEGA STEER_LEGA$bit GROUP$bit VSS
+    nmos 2200 $y MOUT$bit 0.5u 0.5u 1 OUT1 STEER_OUT$bit GROUP$bit VSS
+    nor2 2500 $y XNOROUT$bit T$bit PD STEER_OUT$bit
+    nor2 2800 $y XNORLEGA$bit STEER_OUT$bit PD STEER_LEGA$bit
 }
+
+# POWER-DOWN
+note 0 1600 "PD holds PLINE on CFILTER with MFILTER and every MLEGA and MOUT open, so MUNIT passes nothing."
+note 0 1620 "PD pulls PREF to VDD (MREF off), CASCODE_GATE to VSS (MCASDIODE, MCASCODE off),"
+note 0 1640 "REPLICA_A to VSS (MNA, MNB off) and REPLICA_B to VSS (MND, MNE off). PBIAS at VDD from orgel_bias turns off MRTAIL and MCASBIAS."
+inverter 0 1760 XPDINV PD PD_N
+pmos 200 1760 MPDREF 0.5u 0.5u 1 PREF PD_N VDD VDD
+nmos 400 1760 MPDCASCODE 0.5u 0.5u 1 CASCODE_GATE PD VSS VSS
+nmos 600 1760 MPDREPLICAA 0.5u 0.5u 1 REPLICA_A PD VSS VSS
+nmos 800 1760 MPDREPLICAB 0.5u 0.5u 1 REPLICA_B PD VSS VSS
+
+# WAKE REFRESH
+note 0 1860 "The units' gate current moves the held PLINE by 10 mV (tt) to 23 mV (ff_1v26_85c) in 100 us of PD, too much for MFILTER to remove before BLANK falls."
+note 0 1880 "MREFRESH therefore shorts MFILTER from PD falling until WAKE_TIMER, charged by MWAKECHARGE (the current of MCASBIAS), crosses the NOR threshold."
+note 0 1900 "MWAKECAP sets that to 1.0 to 1.35 us over ss_1v14_0c, tt and ff_1v26_85c, so REFRESH ends with BLANK still high. It also runs once at power-up."
+nmos 0 1960 MWAKERESET 0.5u 0.5u 1 WAKE_TIMER PD VSS VSS
+pmos 200 1960 MWAKECHARGE 0.5u 1u 1 WAKE_TIMER PBIAS VDD VDD
+nmos 400 1960 MWAKECAP 8u 16u 1 VSS WAKE_TIMER VSS VSS
+nor2 700 1960 XNORREFRESH WAKE_TIMER PD REFRESH
+nmos 1000 1960 MREFRESH 4u 0.5u 1 PREF REFRESH PLINE VSS
 
 close $out
