@@ -164,3 +164,114 @@ C {lab_pin.sym} 1080 1370 0 1 {name=l84 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1200 1340 0 0 {name=CWNS model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1200 1310 0 1 {name=l85 lab=NSINK}
 C {lab_pin.sym} 1200 1370 0 1 {name=l86 lab=VSS}
+
+T {BLANK SWITCHES} 0 1480 0 0 0.3 0.3 {}
+T {While BLANK is high, SB1 closes the loop from INN to OUT, SB2 ties MID to OUT, and the core follows VREF. XINVB
+gives BLANK_N inside the cell. SB1 (MSB1N, MSB1P: w=2u l=0.13u) carries the burst current of C1, 50 uA peak, through
+1.3 kohm at tt and 2.9 kohm at ss_1v14_0c. It is sized for its charge, which stays on INN when BLANK falls and moves OUT
+by 1 mV for every 0.75 fC. Near 0.45 V the PMOS half barely conducts and is there to cancel the overlap feedthrough of
+the NMOS half. The dummies MDB1N and MDB1P (w=1u) have both ends on INN and the opposite gate phase, so that they take
+back the half of each channel charge that goes to INN.} 0 1520 0 0 0.25 0.25 {}
+T {SB2 (MSB2N, MSB2P: w=0.5u, dummies w=0.25u) carries the current of C1C and C1D, a quarter of that of SB1, so at a
+quarter of the width it keeps MID close to INN during the burst.} 0 1640 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 1740 0 0 {name=XINVB VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -40 1740 0 0 {name=l87 lab=BLANK}
+C {lab_pin.sym} 40 1740 0 1 {name=l88 lab=BLANK_N}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1740 0 0 {name=MSB1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1710 0 1 {name=l89 lab=INN}
+C {lab_pin.sym} 180 1740 0 0 {name=l90 lab=BLANK}
+C {lab_pin.sym} 220 1770 0 1 {name=l91 lab=OUT}
+C {lab_pin.sym} 220 1740 0 1 {name=l92 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 1740 0 0 {name=MSB1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 1770 0 1 {name=l93 lab=OUT}
+C {lab_pin.sym} 320 1740 0 0 {name=l94 lab=BLANK_N}
+C {lab_pin.sym} 360 1710 0 1 {name=l95 lab=INN}
+C {lab_pin.sym} 360 1740 0 1 {name=l96 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1740 0 0 {name=MDB1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1710 0 1 {name=l97 lab=INN}
+C {lab_pin.sym} 460 1740 0 0 {name=l98 lab=BLANK_N}
+C {lab_pin.sym} 500 1770 0 1 {name=l99 lab=INN}
+C {lab_pin.sym} 500 1740 0 1 {name=l100 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 1740 0 0 {name=MDB1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 1770 0 1 {name=l101 lab=INN}
+C {lab_pin.sym} 600 1740 0 0 {name=l102 lab=BLANK}
+C {lab_pin.sym} 640 1710 0 1 {name=l103 lab=INN}
+C {lab_pin.sym} 640 1740 0 1 {name=l104 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1900 0 0 {name=MSB2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1870 0 1 {name=l105 lab=MID}
+C {lab_pin.sym} 180 1900 0 0 {name=l106 lab=BLANK}
+C {lab_pin.sym} 220 1930 0 1 {name=l107 lab=OUT}
+C {lab_pin.sym} 220 1900 0 1 {name=l108 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 1900 0 0 {name=MSB2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 1930 0 1 {name=l109 lab=OUT}
+C {lab_pin.sym} 320 1900 0 0 {name=l110 lab=BLANK_N}
+C {lab_pin.sym} 360 1870 0 1 {name=l111 lab=MID}
+C {lab_pin.sym} 360 1900 0 1 {name=l112 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1900 0 0 {name=MDB2N l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1870 0 1 {name=l113 lab=MID}
+C {lab_pin.sym} 460 1900 0 0 {name=l114 lab=BLANK_N}
+C {lab_pin.sym} 500 1930 0 1 {name=l115 lab=MID}
+C {lab_pin.sym} 500 1900 0 1 {name=l116 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 1900 0 0 {name=MDB2P l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 1930 0 1 {name=l117 lab=MID}
+C {lab_pin.sym} 600 1900 0 0 {name=l118 lab=BLANK}
+C {lab_pin.sym} 640 1870 0 1 {name=l119 lab=MID}
+C {lab_pin.sym} 640 1900 0 1 {name=l120 lab=VDD}
+
+T {SECTION NODES IN BLANK} 0 2000 0 0 0.3 0.3 {}
+T {MSX1 ties X1 to MID, and MSX2M and MSX2O tie X2 to both MID and OUT (w=0.3u l=0.13u each). G1 and G2 are left to
+their followers. X2 has to sit halfway between MID and OUT during the burst, because G2 follows both through CG2M and
+CG2O. Tied to OUT alone, X2 would leave G2 behind by half of the MID to OUT swing, and the follower would pump G2 up
+(14 mV at ss_1v14_0c). When BLANK falls, G1 is within 0.3 mV of its rest, and G2 within 0.8 mV at tt and 7.3 mV at
+ss_1v14_0c, which its follower then removes in a few us.} 0 2040 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2200 0 0 {name=MSX1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2170 0 1 {name=l121 lab=X1}
+C {lab_pin.sym} 180 2200 0 0 {name=l122 lab=BLANK}
+C {lab_pin.sym} 220 2230 0 1 {name=l123 lab=MID}
+C {lab_pin.sym} 220 2200 0 1 {name=l124 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 2200 0 0 {name=MSX2M l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 2170 0 1 {name=l125 lab=X2}
+C {lab_pin.sym} 320 2200 0 0 {name=l126 lab=BLANK}
+C {lab_pin.sym} 360 2230 0 1 {name=l127 lab=MID}
+C {lab_pin.sym} 360 2200 0 1 {name=l128 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 2200 0 0 {name=MSX2O l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 2170 0 1 {name=l129 lab=X2}
+C {lab_pin.sym} 460 2200 0 0 {name=l130 lab=BLANK}
+C {lab_pin.sym} 500 2230 0 1 {name=l131 lab=OUT}
+C {lab_pin.sym} 500 2200 0 1 {name=l132 lab=VSS}
+
+T {G2 BOOST IN BLANK} 0 2560 0 0 0.3 0.3 {}
+T {CG2M and CG2O carry G2 with MID and OUT, so G2 comes out of PD 0.17 V above its rest, and at 14 nA its follower
+needs 6 us to bring it down. While BLANK is high, MF2B and MS2B add eight times MF2 and MS2 at the same current
+density, so G2 sits at its own rest and settles within 0.3 us. MF2B: w=2.4u l=10u, MF2's length for its VGS.
+MS2B: w=4u l=4u. MB2D and MB2S (w=0.5u l=0.13u) cut both while BLANK is low.} 0 2600 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2760 0 0 {name=MF2B l=10u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2730 0 1 {name=l137 lab=G2BOOST}
+C {lab_pin.sym} 180 2760 0 0 {name=l138 lab=X2}
+C {lab_pin.sym} 220 2790 0 1 {name=l139 lab=G2}
+C {lab_pin.sym} 220 2760 0 1 {name=l140 lab=G2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 2760 0 0 {name=MB2D l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 2790 0 1 {name=l141 lab=G2BOOST}
+C {lab_pin.sym} 320 2760 0 0 {name=l142 lab=BLANK_N}
+C {lab_pin.sym} 360 2730 0 1 {name=l143 lab=VDD}
+C {lab_pin.sym} 360 2760 0 1 {name=l144 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 2760 0 0 {name=MB2S l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 2730 0 1 {name=l145 lab=G2}
+C {lab_pin.sym} 460 2760 0 0 {name=l146 lab=BLANK}
+C {lab_pin.sym} 500 2790 0 1 {name=l147 lab=G2SINK}
+C {lab_pin.sym} 500 2760 0 1 {name=l148 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 2760 0 0 {name=MS2B l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 2730 0 1 {name=l149 lab=G2SINK}
+C {lab_pin.sym} 600 2760 0 0 {name=l150 lab=NSINK}
+C {lab_pin.sym} 640 2790 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} 640 2760 0 1 {name=l152 lab=VSS}
+
+T {POWER-DOWN} 0 2300 0 0 0.3 0.3 {}
+T {MNPD (w=0.3u l=0.13u) pulls NSINK to VSS while PD is high, so that MS1 and MS2 are off. IPR is pulled to VDD in
+orgel_bias. The shortest channel leaks least (0.2 nA at ff_1v26_85c, about 1% of the sink, which raises R by as much),
+because the longer NMOS of this kit have lower thresholds.} 0 2340 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2460 0 0 {name=MNPD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2430 0 1 {name=l133 lab=NSINK}
+C {lab_pin.sym} 180 2460 0 0 {name=l134 lab=PD}
+C {lab_pin.sym} 220 2490 0 1 {name=l135 lab=VSS}
+C {lab_pin.sym} 220 2460 0 1 {name=l136 lab=VSS}
