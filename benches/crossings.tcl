@@ -13,7 +13,7 @@ set crossings {
     ss_bcs_1v14_85c ss 1.14 85 bcs
     ff_wcs_1v26_85c ff 1.26 85 wcs
 }
-set benches {ac loop step noise supply trimdac feedback powerup}
+set benches {ac loop step noise supply trimdac feedback powerup overload wake}
 
 # CONFIGURATION
 set folder build/crossings
