@@ -40,6 +40,12 @@ Ports
    * - OUT
      - output
      - amplifier output, rests at VREF plus the trimmed offset, 2 pF load
+   * - BLANK
+     - input
+     - active high, 1.2 V CMOS: resets the feedback network around a transmit burst
+   * - PD
+     - input
+     - active high, 1.2 V CMOS: powers the macro down between lines, the trim code is kept
    * - RST_N
      - input
      - asynchronous reset of the trim register, active low, sets CODE to 10000

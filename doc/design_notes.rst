@@ -911,6 +911,88 @@ Failures met while building the flow and the register bench:
   the bench ran the transient again with a smaller step after such a stop; signoff counts
   any ngspice error as a void run, and so does the bench now.
 
+Modes
+-----
+
+BLANK and PD were designed on the schematic of every cell (design runs with
+``--schematic`` on commits 3a84c3b to f6a021c) before the new devices were drawn. The
+figures below are from those runs. The CI figures on the extracted core are in the README.
+
+BLANK in the feedback network
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+While BLANK is high, SB1 (INN to OUT, w=2u l=0.13u, about 1.3 kohm at tt) and SB2 (MID to
+OUT, a quarter of SB1, as it carries a quarter of the burst current) close, with half-size
+dummies on INN and MID. MSX1 ties X1 to MID and MSX2M and MSX2O tie X2 to MID and OUT. The
+charge left on INN moves OUT by 1 mV for every 0.75 fC. The runs show under 0.4 fC.
+
+- Loop in BLANK. With SB1 closed the feedback factor is 1 and OUT carries 5 to 6 pF. With
+  the extra capacitor cut to 75 fF the loop crossed over at 51 MHz with 39 deg at tt and
+  55 MHz with 38 deg at ff_1v26_85c (loop_blank). Fix: CB, 2.0 pF switched by MBS to the
+  junction of MZ and Cc. The crossover is then 18 to 27 MHz with 62.7 to 70.7 deg.
+- G2 pumped by the burst. With X1 and X2 tied to OUT, G2 was 13.9 mV above its rest when
+  BLANK fell at ss_1v14_0c, and OUT was 1.19 mV off 9 us after the release. G2 follows
+  MID and OUT through CG2M and CG2O, so with X2 held at OUT the follower saw half the SB2
+  drop and rectified it. Fix: X2 tied to both MID and OUT, X1 to MID.
+- NSINK pull-down. MNPD takes the shortest channel, because the longer NMOS of the kit
+  have lower thresholds and leak more. It still leaks about 0.2 nA at ff_1v26_85c, which
+  raises R by 1.2% (pr_ig_r 0.2199 against 0.2173 mV).
+
+PD in the bias and the DAC
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In PD, MNR and MFILTER open and the loads of NBIAS and PLINE are cut (drain switches MSP
+and MSI under the MN2 mirror and MNI, both steering switches of every DAC unit through
+two NOR2 a bit). PBIAS, IPR and PREF go to VDD and CASCODE_GATE, REPLICA_A, REPLICA_B and
+NSINK to VSS. The VDD pin takes 8.7 nA at tt and 0.27 uA at ff_1v26_85c in PD (wake).
+
+- PLINE not held. The gate current of the 31 units rises in PD, when their drains float up
+  to VDD (17.5 pA each against 8 pA in operation at tt), and moved PLINE by 9.5 mV at tt
+  and 23 mV at ff_1v26_85c in 100 us. MFILTER's 7 us could not remove that before BLANK
+  fell. Fix: MREFRESH shorts MFILTER from the fall of PD until a timer (MWAKECAP charged
+  at the current of MCASBIAS) crosses the threshold of a NOR2, 1.0 to 1.35 us later, while
+  BLANK is still high. A first size (1u/1u switch, 8u/8u capacitor) gave 0.5 us and left
+  8.8 mV. The refresh also runs at power-up, where the unit current now settles in 36.5 us
+  instead of 67.4 us (powerup, tt).
+- Dummies against the hold. Half-size dummies of MNR and MFILTER with their gates on PD
+  leaked onto the held lines in PD (NBIAS up 68 mV at ff_1v26_85c, PLINE -16.8 mV at the
+  wake). Fix: no dummies. The charge that a series switch leaves when it opens comes back
+  when it closes.
+- NBIAS still droops by 36 to 80 mV in 100 us of PD through the gate current of MNC, MN2
+  and MNI. MNR brings it back in 0.2 to 0.33 us at tt, far inside the 2 us hold; the wake
+  bench prints NBIAS within 0.06 mV of its level when BLANK falls at every corner (m17).
+  That time constant puts the filter's corner near 0.5 MHz, above both figures of the
+  review's finding, and the schematic's note now gives the measured time constant.
+
+Wake
+~~~~
+
+- G2 above its rest after PD. With BLANK and PD on transistors, wake_error was 12.6 mV at
+  tt. In PD the followers' sinks are off and the network falls to VSS, where G2 cannot
+  follow X2 below its junctions. When the core wakes, CG2M and CG2O lift G2 with MID and
+  OUT to 0.40 V against its rest of 0.23 V, and the 14 nA sink needs about 6 us to bring it
+  down across its 0.5 pF, so G2 was still 0.12 V high when BLANK fell and its recovery
+  moved MID and OUT. Fix: while BLANK is high, MF2B and MS2B add eight times MF2 and MS2 at
+  the same current density, so G2 settles at its own rest. wake_error is then 0.32 mV at
+  tt and 0.57 mV at worst (ss_1v14_0c), and overload_blank_error fell from 0.42 to 0.27 mV
+  at tt. G1 has no large capacitor and comes back within 1.5 us on its own.
+
+Benches and model
+~~~~~~~~~~~~~~~~~
+
+- The overload bench first ran at a 1 ns step throughout (135 s at ss_1v14_0c for its
+  three runs). A 5 ns step gives the same figures within 1 uV at tt in 42 s, and is kept.
+- ``$isunknown({BLANK, PD})`` in the model returned true for two known bits in Icarus,
+  so OUT was NaN from the first step. The model tests caught it. Each bit is now tested
+  on its own.
+- The logic testbench's planted register with crossed low bits now fails 22 checks of OUT
+  instead of 19, since code 00101 is loaded before the power-down and checked after the
+  wake.
+- The trim test compares the trim bench's printed offset with a fresh reading of the same
+  deck to 10 nV. With the mode buffers in the deck the two differed by 16 nV, because the
+  bench sets the supply by alter before its first reading and the test's reader did not.
+  The test's reader now starts as the bench's does, and the two agree again.
+
 Datasheet curves
 ----------------
 

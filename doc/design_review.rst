@@ -210,43 +210,47 @@ carries and the test or run that covers it. Where a run is named, it is a bench 
      - serious
      - BLANK keeps the loop's crossover where it is in normal operation (extra Miller
        capacitance switched in on the OUT1 side), so SB1 is sized for its charge alone.
-     - not covered yet: BLANK is not built (rows phase_margin_blank and
-       overload_blank_error to come)
+     - rows phase_margin_blank (loop_blank bench) and overload_blank_error (overload
+       bench) at every corner. CB (2.0 pF) is switched to the junction of MZ and Cc, and
+       SB1 is 2u/0.13u
    * - R11
      - On waking, BLANK falls while NBIAS is still about 18 mV short, and the offset's
        recovery reaches OUT three times over and decays only with R C2 (-1.6 to -2.6 mV).
      - serious
      - The bias lines that set the offset hold their charge in PD, with their series
        device opened and their loads cut.
-     - not covered yet: PD is not built (row wake_error to come)
+     - row wake_error (wake bench) at every corner, which also prints NBIAS and PLINE
+       against their levels when BLANK falls; fault g2_boost_phase.patch
    * - R12
      - Pulling IPR to VSS in PD turns the pseudo-resistor's bias diode fully on (0.1 to
        0.2 mA).
      - serious
      - PMOS gate lines go to VDD and NMOS gate lines to VSS in PD, and each schematic lists
        its pulled or held nodes.
-     - not covered yet: PD is not built (row pd_supply_current to come)
+     - row pd_supply_current (wake bench) at every corner; the pulled and held nodes are
+       listed in the notes of orgel_bias, orgel_trimdac and orgel_feedback
    * - R13
      - pd_supply_current cannot be met as first defined: IBIAS from the bench's VDD fills
        the 10 uA alone, and the DAC's 31 units pass about 7 uA from their held gates.
      - serious
      - The wake bench feeds IBIAS from its own source and prints its current apart, and
        both steering switches of every DAC unit open in PD.
-     - not covered yet: PD is not built
+     - row pd_supply_current (wake bench), with pd_ibias_ua printed apart
    * - m17
      - The NBIAS filter's labels disagree (1 Mohm with 1.4 pF is 114 kHz, not about
        250 kHz).
      - minor
      - The wake bench prints NBIAS's settling, which the wake timing rests on.
-     - not covered yet: the wake bench is not built
+     - the wake bench's nbias_error_mv at every corner; the note of orgel_bias gives the
+       time constant that the wake bench shows
    * - m18
      - A model that holds OUT at rest in BLANK misses the burst current through SB1 and the
        release step.
      - minor
-     - The model will carry the release step, decaying with R C2, from a transistor run at
-       the same corner. The present model is a loop with C2 and r at INN, so a switch
-       across C2 is one more line on INN's charge.
-     - not covered yet: BLANK is not built
+     - The model carries OUT's level in BLANK and the release step, decaying with r c2,
+       both from a transistor run of the model bench at the same corner (model_blank.sp).
+     - tests model-blank-1 to model-blank-3 and model-pd-1 to model-pd-6 in
+       tests/model.test, and the wake check of the logic testbench
    * - m19
      - Extracting two abutting leaves misses coupling across their edge, and INN beside IN
        or OUT there adds to C1 or C2.

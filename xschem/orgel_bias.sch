@@ -7,7 +7,7 @@ E {}
 T {BIAS MIRROR} -380 -700 0 0 0.4 0.4 {}
 T {IBIAS 10 uA from the bench sets 2.5 uA in each NMOS unit (w=2u l=4u). L of 4 um keeps the mirror error
 from the drain voltage of the PBIAS sink (0.7 V against 0.38 V on the diode) near 8%.} -380 -660 0 0 0.25 0.25 {}
-T {MNR and MNC filter the bench's current noise out of NBIAS (about 250 kHz).} -380 -630 0 0 0.25 0.25 {}
+T {MNR and MNC filter the bench's current noise out of NBIAS. After PD, NBIAS comes back with a time constant of 0.2 to 0.33 us at tt (wake bench), a corner near 0.5 MHz.} -380 -630 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -560 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -540 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -520 0 0 {name=p3 lab=IBIAS}

@@ -9,6 +9,13 @@ resistor fraction of VREF below it, so the trim step is a resistor ratio times V
 every process and temperature. The core (bias, both stages, the compensation and the DAC)
 is drawn by a Magic script, and every row runs on its extraction.
 
+Two active-high inputs serve the receive chain between transmit bursts. BLANK, raised
+around each burst, resets the feedback network and makes the core follow VREF, so that
+OUT is back at its rest within 4 mV from 0.5 us after BLANK falls. PD, raised between
+lines, takes the macro's VDD current to nanoamperes while IBIAS keeps flowing and the
+trim register keeps its code. The bias lines that set the offset hold their charge, so
+the macro wakes within a line: PD falls with BLANK high, and BLANK falls 2 us later.
+
 
 ## Block diagram
 
@@ -25,20 +32,23 @@ is drawn by a Magic script, and every row runs on its extraction.
                 +--------------------+----------+------------------------------------+  |
                                      +--------------------------------------------------+
   IBIAS 10 uA --> orgel_bias --> PBIAS, IPR        T4..T0 --> orgel_trimdac
+
+  BLANK --> orgel_feedback (SB1 INN-OUT, SB2 MID-OUT), orgel_comp (CB with Cc)
+  PD    --> orgel_bias, orgel_trimdac (hold NBIAS and PLINE), orgel_feedback (NSINK)
 ```
 
 | Cell | Form | Ports |
 |---|---|---|
-| orgel_bias | xschem | VDD VSS IBIAS PBIAS NBIAS IPR |
+| orgel_bias | xschem | VDD VSS IBIAS PBIAS NBIAS IPR PD |
 | orgel_stage1 | xschem | VDD VSS INP INN PBIAS LEGA OUT1 |
 | orgel_stage2 | xschem | VDD VSS OUT1 PBIAS OUT |
-| orgel_comp | xschem | VDD VSS OUT1 OUT |
-| orgel_trimdac | xschem, typed out by `xschem/orgel_trimdac.tcl` | VDD VSS PBIAS VREF T4 T3 T2 T1 T0 LEGA OUT1 |
-| orgel_feedback | xschem | VDD VSS IN INN OUT IPR |
-| orgel_core | SPICE, `spice/orgel_core.spice`, drawn by `layout/orgel_core.tcl` | VDD VSS IBIAS VREF INN OUT T4 T3 T2 T1 T0 IPR |
-| orgel_trim | SPICE, `spice/orgel_trim.spice` | VDD VSS IBIAS VREF IN OUT T4 T3 T2 T1 T0 |
+| orgel_comp | xschem | VDD VSS OUT1 OUT BLANK |
+| orgel_trimdac | xschem, typed out by `xschem/orgel_trimdac.tcl` | VDD VSS PBIAS VREF T4 T3 T2 T1 T0 LEGA OUT1 PD |
+| orgel_feedback | xschem | VDD VSS IN INN OUT IPR BLANK PD |
+| orgel_core | SPICE, `spice/orgel_core.spice`, drawn by `layout/orgel_core.tcl` | VDD VSS IBIAS VREF INN OUT T4 T3 T2 T1 T0 IPR BLANK PD |
+| orgel_trim | SPICE, `spice/orgel_trim.spice` | VDD VSS IBIAS VREF IN OUT T4 T3 T2 T1 T0 BLANK PD |
 | orgel_trim_ctrl | SystemVerilog, `rtl/orgel_trim_ctrl.sv`, routed by `flow/run.tcl` | RST_N SCLK SDI SLOAD CODE[4:0] SDO |
-| orgel_trim_model | real-number SystemVerilog, `model/orgel_trim_model.sv` | IN CODE[4:0] OUT |
+| orgel_trim_model | real-number SystemVerilog, `model/orgel_trim_model.sv` | IN CODE[4:0] BLANK PD OUT |
 
 `doc/datasheet.rst` is the datasheet. `doc/layout.rst` describes the drawn core, its
 floorplan and its matching, and `doc/design_notes.rst` the design, the model and the
