@@ -235,6 +235,12 @@ are divided by 1 + T at their own frequency, and the network's high-pass corner 
 with an unknown bit gives NaN. A code change moves the rest at once, while the circuit
 settles with the network's corner.
 
+While BLANK is high the model holds C1 on IN and OUT at its rest plus blank_shift. When
+BLANK falls, Q takes the release step, so OUT starts release_step off its rest and
+returns with r c2. PD gives NaN, and so does an unknown BLANK or PD. After PD, OUT stays
+NaN until BLANK is high 2 us after PD fell, so a chip simulation that breaks the wake
+sequence reads an undefined output.
+
 Every parameter comes from a block run at the same corner in the model bench. Values
 from the design run of the model bench at tt on the working tree after commit abe0cc5
 (model of commit 1e76fd9, extracted core and the feedback network's schematic):
@@ -278,6 +284,11 @@ from the design run of the model bench at tt on the working tree after commit ab
    * - vref, timestep
      - 0.45 V, 0.1 ns
      - the reference source, and the model's own step
+   * - blank_shift, release_step
+     - 0.183 mV, 0.150 mV
+     - a 2.7 us BLANK with IN on the reference (model_blank.sp): OUT in BLANK less its
+       rest, and OUT 0.5 us after the release less its rest, taken back with r c2. Design
+       run on the schematic of every cell on commit f6a021c
 
 At every corner the model is held against the transistors (electrical table): THD at
 1 MHz and at 3 MHz within 3 dB, its gain within -2.04 to -1.96, its rest unmoved by IN's
