@@ -83,10 +83,10 @@ let free_error_mv = 1e3 * abs(out_free - rest_free)
 
 let blank_error_code16_mv = $error16
 let blank_error_code0_mv = $error0
-let blank_error_mv = blank_error_code16_mv
-if blank_error_code0_mv > blank_error_code16_mv
-  let blank_error_mv = blank_error_code0_mv
-end
+let larger_first = blank_error_code16_mv
+let larger_second = blank_error_code0_mv
+.include measure/larger.inc
+let blank_error_mv = larger_value
 print blank_error_mv blank_error_code16_mv blank_error_code0_mv free_error_mv
 .endc
 .end

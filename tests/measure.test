@@ -97,4 +97,21 @@ test window-6 {a window that ends after the run fails} -body {
     figures measure_window_outside.sp
 } -returnCodes error -match glob -result {ngspice: *outside the run*}
 
+# LARGER OF TWO
+test larger-1 {0.4 against 0.3 gives 0.4, first} -body {
+    near [dict get [figures measure_larger_first.sp] larger_value] 0.4 1e-9
+} -result 1
+
+test larger-2 {0.3 against 0.4 gives 0.4, second} -body {
+    near [dict get [figures measure_larger_second.sp] larger_value] 0.4 1e-9
+} -result 1
+
+test larger-3 {-0.5 outweighs 0.3 and keeps its sign} -body {
+    near [dict get [figures measure_larger_negative.sp] larger_value] -0.5 1e-9
+} -result 1
+
+test larger-4 {a missing figure fails} -body {
+    figures measure_larger_missing.sp
+} -returnCodes error -match glob -result {ngspice: *}
+
 cleanupTests
