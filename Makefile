@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/orgel_trim.toml
 CONFIGS  := signoff/orgel_trim.toml signoff/orgel_core.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-TYPICAL  := tone ac loop step noise supply psrr trimdac feedback powerup
+TYPICAL  := tone ac loop step noise supply psrr trimdac feedback powerup overload loop_blank wake
 
 .PHONY: all netlists typical check test clean crossings
 
