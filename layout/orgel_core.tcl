@@ -87,15 +87,19 @@ namespace eval core {
         set hw [snap [expr {$w / 2.0 + 1e-6}]]
         set pitch [expr {$l + 0.38}]
         set bar [expr {$y + $hw + 0.22}]
+        # A gate under 0.3 um leaves no room for a metal2 pad between the
+        # drain and source strips, so its via rises on metal1 by lift.
+        set lift [expr {$l < 0.3 ? 0.35 : 0.0}]
+        set pad [expr {$bar + $lift}]
         set kind [expr {$type eq "sg13_lv_pmos" ? "n" : "p"}]
         set tielow [expr {$y - $hw - 0.9}]
-        set tiehigh [expr {$y + $hw + 0.9}]
+        set tiehigh [expr {$y + $hw + 0.9 + $lift}]
         set spans {}
         set lines {}
         set bands {}
         set index 0
         foreach net $gates {
-            set centre [expr {$bar + 0.93 * $index}]
+            set centre [expr {$pad + 0.93 * $index}]
             dict lappend spans $net [list [expr {$centre - 0.25}] [expr {$centre + 0.25}]]
             dict set lines $net $centre
             incr index
@@ -115,7 +119,13 @@ namespace eval core {
             mos $type $name $cx $y $w $l $nf
             set xs [strips $cx $l $nf]
             set gx [expr {[lindex $xs [expr {($nf - 1) / 2}]] + $pitch / 2.0}]
-            via 1 [expr {$gx - 0.1}] [expr {$bar - 0.1}] [expr {$gx + 0.1}] [expr {$bar + 0.1}]
+            via 1 [expr {$gx - 0.1}] [expr {$pad - 0.1}] [expr {$gx + 0.1}] [expr {$pad + 0.1}]
+            if {$lift > 0} {
+                # the lower gate pad grows to the metal1 area rule
+                set low [expr {$y - $hw - 0.22}]
+                rect m1 [expr {$gx - 0.15}] $bar [expr {$gx + 0.15}] $pad
+                rect m1 [expr {$gx - 0.2}] [expr {$low - 0.23}] [expr {$gx + 0.2}] [expr {$low + 0.08}]
+            }
             if {$gate eq ""} {
                 # dummy: one metal2 plate over strips and gate, down to the ties
                 rect m2 [expr {[lindex $xs 0] - 0.1}] [expr {$tielow - 0.15}] \
@@ -125,8 +135,8 @@ namespace eval core {
                 }
             } else {
                 set centre [dict get $lines $gate]
-                set stub [expr {max($centre + 0.145, $bar + 0.58)}]
-                rect m2 [expr {$gx - 0.1}] [expr {$bar - 0.145}] [expr {$gx + 0.1}] $stub
+                set stub [expr {max($centre + 0.145, $pad + 0.58)}]
+                rect m2 [expr {$gx - 0.1}] [expr {$pad - 0.145}] [expr {$gx + 0.1}] $stub
                 via 2 [expr {$gx - 0.1}] [expr {$centre - 0.1}] [expr {$gx + 0.1}] [expr {$centre + 0.1}]
                 set k 0
                 foreach sx $xs {
@@ -227,8 +237,8 @@ if {$with_dac} {
     source $here/trimdac.tcl
 }
 
-# The DAC places the kit's inverter, which keeps its own layers only when
-# read as a read-only GDS cell.
+# The kit's inverter and NOR2 keep their own layers only when read as
+# read-only GDS cells.
 proc core::kit_cells {} {
     drc off
     gds readonly true
@@ -264,14 +274,18 @@ proc core::draw {with_dac} {
     set width [expr {max($wd, $x2 + $wc + $gap + $wb)}]
     set y0 [expr {$hd + $lower}]
     set yc [expr {$y0 + $h2 + $gap}]
+    lassign [comp::blank_size] wcb hcb
+    set xcb [expr {$x2 + $w2 + 1.8}]    ;# CB, over the channel right of stage2
+    set ycb [expr {$hd + 2.0}]
     set xb [expr {$width - $wb}]
-    set ytop [expr {max($y0 + $h1, max($yc + $hc, $yc + $hb))}]
+    set yb [expr {$ycb + $wcb + 1.0}]
+    set ytop [expr {max($y0 + $h1, max($yc + $hc, $yb + $hb))}]
     set height [expr {$ytop + 5.0}]
 
     set s1 [stage1::draw 0 $y0]
     set s2 [stage2::draw $x2 $y0]
     set cc [comp::draw $x2 $yc]
-    set bb [bias::draw $xb $yc]
+    set bb [bias::draw $xb $yb]
     set dac {}
     if {$with_dac} {
         set dac [trimdac::draw 0 0]
@@ -300,7 +314,7 @@ proc core::draw {with_dac} {
         connect $x $vss_y 2 4
     }
     set x [middle [dict get $bb VSS]]
-    vwire $x $yc $vss_y
+    vwire $x $yb $vss_y
     connect $x $vss_y 2 4
     set x [middle [dict get $cc VSS]]
     vwire $x $yc [expr {$yc - 4.0}]
@@ -340,7 +354,7 @@ proc core::draw {with_dac} {
 
     # PBIAS FROM THE BIAS TO STAGE1, STAGE2 AND THE DAC
     set x [middle [dict get $bb PBIAS]]
-    vwire $x [expr {$yc + $hb}] $pbias_top
+    vwire $x [expr {$yb + $hb}] $pbias_top
     connect $x $pbias_top 2 3
     set x1 [middle [dict get $s1 PBIAS]]
     hwire $pbias_top $x1 $x
@@ -368,10 +382,23 @@ proc core::draw {with_dac} {
     rect m3 $x0 $ybottom $x1 $yc
     stack 2 3 [expr {$x0 + 0.1}] [expr {$ybottom + 0.1}] [expr {$x1 - 0.1}] [expr {$yc - 0.2}]
 
+    # CB UNDER THE OUT WIRE, CBT UP TO COMP
+    set cb [comp::draw_blank $xcb $ycb [middle [dict get $s2 OUT] y]]
+    set x [middle [dict get $cb CBT]]
+    vwire $x [middle [dict get $cb CBT] y] [middle [dict get $cc CBT] y] 0.6 m4
+
+    # BLANK FROM THE TOP EDGE TO COMP
+    set x [expr {$x2 - 1.5}]
+    set y [middle [dict get $cc BLANK] y]
+    vwire $x $y $height
+    connect $x $y 2 3
+    hwire $y $x $x2 0.5
+    pin BLANK m2 [expr {$x - 0.3}] [expr {$height - 1.5}] [expr {$x + 0.3}] $height
+
     # BIAS PORTS AT THE TOP EDGE
     foreach net {IBIAS IPR} {
         set x [middle [dict get $bb $net]]
-        vwire $x [expr {$yc + $hb}] $height
+        vwire $x [expr {$yb + $hb}] $height
         pin $net m2 [expr {$x - 0.3}] [expr {$height - 1.5}] [expr {$x + 0.3}] $height
     }
 
@@ -405,10 +432,22 @@ proc core::draw {with_dac} {
         vwire $x $hd $dacvdd_y 0.8 m3
         hwire $dacvdd_y $x $vdd_x 0.8
         connect $vdd_x $dacvdd_y 2 3 0.8
-        foreach net {T4 T3 T2 T1 T0} {
+        foreach net {T4 T3 T2 T1 T0 PD} {
             lassign [lindex [dict get $dac $net] 0] layer x0 y1 x1 y2
             pin $net $layer $x0 0 $x1 1.5
         }
+
+        # PD from the DAC's top edge up to the bias
+        set x [middle [dict get $dac PD] x 1]
+        set xp [middle [dict get $bb PD]]
+        set y [expr {$hd + 11.0}]
+        rect m3 [expr {$x - 0.3}] $hd [expr {$x + 0.3}] [expr {$hd + 0.8}]
+        connect $x [expr {$hd + 0.5}] 2 3
+        vwire $x [expr {$hd + 0.5}] $y
+        connect $x $y 2 3
+        hwire $y $x $xp
+        connect $xp $y 2 3
+        vwire $xp $y $yb
     }
 
     # PORTS
@@ -425,10 +464,8 @@ random seed 1
 file mkdir $root/build/gds
 set name [expr {[info exists env(ORGEL_BLOCK)] ? "orgel_$env(ORGEL_BLOCK)" : "orgel_core"}]
 if {[catch {
+    core::kit_cells
     if {$name eq "orgel_core"} {
-        if {$with_dac} {
-            core::kit_cells
-        }
         set size [core::draw $with_dac]
     } else {
         set size [core::block [string range $name 6 end]]

@@ -31,14 +31,22 @@ namespace eval trimdac {
     variable cascode_l 2
     variable casbias_w 0.5
     variable casbias_l 1
+    variable pull_w 0.5             ;# MPDREF, MPDCASCODE, MPDREPLICAA, MPDREPLICAB, MWAKERESET
+    variable pull_l 0.5
+    variable charge_w 0.5           ;# MWAKECHARGE
+    variable charge_l 1
+    variable timer_w 8              ;# MWAKECAP
+    variable timer_l 16
+    variable refresh_w 4            ;# MREFRESH
+    variable refresh_l 0.5
 
     # FLOORPLAN
     variable split 2                ;# pieces each mirror device is drawn in
     variable margin 1.5
     variable unit_pitch 1.5
-    variable slice_pitch 3.6
+    variable slice_pitch 3.84       ;# two NOR2 cells
     variable resistor_pitch 0.98    ;# the generator's own pitch for nx
-    variable rail_y 3.0             ;# inverter VSS rail
+    variable rail_y 3.0             ;# gate row VSS rail
     variable switch_y 8.6
     variable column_y 10.0          ;# first place of the unit array
     variable divider_x 3.5
@@ -202,7 +210,8 @@ proc trimdac::unit_order {} {
 
 # MIRROR COLUMN ORDER
 # {name w l role track gate y} bottom to top.  MNA/MNB and MND/MNE are each
-# split in pieces run ABBA between dummies.
+# split in pieces run ABBA between dummies.  The PD pulls of the cascode gate
+# and the replica drains sit on top.
 proc trimdac::mirror_order {y} {
     variable mirror_w
     variable mirror_l
@@ -215,6 +224,8 @@ proc trimdac::mirror_order {y} {
     variable casfoot_l
     variable cascode_w
     variable cascode_l
+    variable pull_w
+    variable pull_l
 
     set pattern {}
     for {set i 0} {$i < 2 * $split} {incr i} {
@@ -234,7 +245,10 @@ proc trimdac::mirror_order {y} {
     }
     lappend entries [list MCASFOOT $casfoot_w $casfoot_l foot]
     lappend entries [list MCASDIODE $casdiode_w $casdiode_l diode c]
-    lappend entries [list MCASCODE $cascode_w $cascode_l cascode m]
+    lappend entries [list MCASCODE $cascode_w $cascode_l cascode m] gap
+    foreach name {MPDCASCODE MPDREPLICAB MPDREPLICAA} net {c b a} {
+        lappend entries [list $name $pull_w $pull_l pull $net]
+    }
 
     set placed {}
     set previous 0
@@ -306,8 +320,9 @@ proc trimdac::plan {} {
     set mirror_y [expr {$switch_y + 5.0 + 0.8 * $bits}]
     lassign [mirror_order $mirror_y] mirrors mirror_top
 
-    set slices_end [expr {$slice_x + ($bits - 1) * $slice_pitch + 3.1}]
-    set first_track [expr {max($slices_end, $mirror_x + $long / 2.0 + 1.6) + 1.0}]
+    set slices_end [expr {$slice_x + ($bits - 1) * $slice_pitch + 4.0}]
+    set pd_x [expr {max($slices_end, $mirror_x + $long / 2.0 + 1.6) + 0.6}]
+    set first_track [expr {$pd_x + 1.0}]
     set unit_x [expr {$first_track + 0.8 * ($bits - 1) + 1.0 + $unit_l / 2.0}]
     set cap_x [expr {$unit_x + $unit_l / 2.0 + 4.5}]
     set width [expr {$cap_x + $cap_side + 1.2 + $margin}]
@@ -317,7 +332,7 @@ proc trimdac::plan {} {
     set filter_top [expr {$rail_y + $cap_side + 1.2 + 7.0}]
     set top [expr {max($unit_top, $mirror_top, $replica_top, $filter_top)}]
     set plan [dict create bits $bits mirror_y $mirror_y long $long mirrors $mirrors top $top]
-    foreach key {replica_x replica_y vss_x pair_x slice_x mirror_x unit_x cap_x width} {
+    foreach key {replica_x replica_y vss_x pair_x slice_x mirror_x pd_x unit_x cap_x width} {
         dict set plan $key [snap [set $key]]
     }
     dict set plan height [snap [expr {$top + 7.5}]]
@@ -399,10 +414,12 @@ proc trimdac::draw_units {} {
         rail_x0 $rail_x0 rail_x1 $rail_x1]
 }
 
-# SWITCHES AND INVERTERS
-# One slice a bit: the inverter on the row's rails, MOUT and MLEGA above it
-# with their sources joined.  Drains rise to the OUT1 and LEGA buses, the
-# source line to its level, where it jogs over to the group track.
+# SWITCHES AND GATES
+# One slice a bit: NOR(T, PD) drives MOUT and NOR(STEER_OUT, PD) drives
+# MLEGA, both on the row's rails, with MOUT and MLEGA above them and their
+# sources joined.  Drains rise to the OUT1 and LEGA buses, the source line
+# to its level, where it jogs over to the group track.  PD runs along the
+# row on metal4 over the B inputs.
 proc trimdac::draw_switches {units} {
     variable switch_w
     variable switch_l
@@ -417,18 +434,23 @@ proc trimdac::draw_switches {units} {
     set hl [expr {$switch_l / 2.0}]
     set hw [expr {$switch_w / 2.0}]
     set gate [expr {$switch_y - $hw - 0.22}]
+    set pin_y [expr {$rail_y + 1.685}]
+    set y_pin [expr {$rail_y + 2.9}]
     set places [dict get $units places]
-    variable ox
-    variable oy
     for {set bit 0} {$bit < $bits} {incr bit} {
         set xs [expr {$slice_x + ($bits - 1 - $bit) * $slice_pitch}]
-        box values [snap [expr {$ox + $xs}]]um [snap [expr {$oy + $rail_y}]]um \
-            [snap [expr {$ox + $xs}]]um [snap [expr {$oy + $rail_y}]]um
-        getcell sg13g2_inv_1
-        identify d_XINV$bit
+        foreach name [list XNOROUT$bit XNORLEGA$bit] x [list $xs [expr {$xs + 1.92}]] {
+            cell_at sg13g2_nor2_1 $name $x $rail_y
 
-        set out_x [expr {$xs + 0.97}]
-        set lega_x [expr {$out_x + 1.5}]
+            # B input to the PD line
+            stack 1 4 [expr {$x + 1.31}] [expr {$pin_y - 0.1}] [expr {$x + 1.51}] [expr {$pin_y + 0.1}]
+            foreach layer {m2 m3} {
+                rect $layer [expr {$x + 1.27}] [expr {$pin_y - 0.26}] [expr {$x + 1.55}] [expr {$pin_y + 0.26}]
+            }
+        }
+
+        set out_x [expr {$xs + 1.41}]
+        set lega_x [expr {$out_x + 1.92}]
         mos sg13_lv_nmos MOUT$bit $out_x $switch_y $switch_w $switch_l
         mos sg13_lv_nmos MLEGA$bit $lega_x $switch_y $switch_w $switch_l 1
 
@@ -442,7 +464,7 @@ proc trimdac::draw_switches {units} {
         # sources to the group track
         rect m2 [expr {$out_x + $hl + 0.09}] [expr {$switch_y - 0.15}] \
             [expr {$lega_x - $hl - 0.09}] [expr {$switch_y + 0.15}]
-        set line [expr {$xs + 1.72}]
+        set line [expr {($out_x + $lega_x) / 2.0}]
         set jog [jog_y $bit]
         set track [track_x $bit]
         cut 2 $line $switch_y 0
@@ -460,39 +482,43 @@ proc trimdac::draw_switches {units} {
             cut 3 $x $y
         }
 
-        # inverter output to the MOUT gate
-        set y_pin [expr {$rail_y + 2.9}]
-        cut 1 [expr {$xs + 0.97}] $y_pin 0
-        rect m2 [expr {$out_x - 0.14}] [expr {$y_pin - 0.15}] [expr {$out_x + 0.14}] [expr {$gate + 0.145}]
+        # gate outputs to the MOUT and MLEGA gates, STEER_OUT also to the second gate's A
+        foreach x [list $out_x $lega_x] {
+            cut 1 $x $y_pin 0
+            rect m2 [expr {$x - 0.14}] [expr {$y_pin - 0.15}] [expr {$x + 0.14}] [expr {$gate + 0.145}]
+        }
+        set steer_x [expr {$xs + 2.435}]
+        rect m2 $out_x [expr {$y_pin - 0.14}] [expr {$steer_x + 0.1}] [expr {$y_pin + 0.14}]
+        cut 1 $steer_x $pin_y 0
+        rect m2 [expr {$steer_x - 0.1}] [expr {$pin_y - 0.15}] [expr {$steer_x + 0.1}] $y_pin
 
-        # code bit from the bottom edge to the inverter input and the MLEGA gate
-        set a_x [snap [expr {$xs + 0.4675}]]
-        set a_y [expr {$rail_y + 1.685}]
-        set t_y [expr {$switch_y - 1.25}]
-        cut 1 $a_x $a_y 0
-        cut 2 $a_x $a_y 0
-        rect m2 [expr {$a_x - 0.2}] [expr {$a_y - 0.2}] [expr {$a_x + 0.2}] [expr {$a_y + 0.2}]
-        port T$bit m3 [expr {$a_x - 0.3}] 0 [expr {$a_x + 0.3}] [expr {$a_y + 0.15}]
-        rect m3 [expr {$a_x - 0.15}] $a_y [expr {$a_x + 0.15}] [expr {$t_y + 0.15}]
-        rect m3 [expr {$a_x - 0.15}] [expr {$t_y - 0.15}] [expr {$lega_x + 0.15}] [expr {$t_y + 0.15}]
-        cut 2 $lega_x $t_y 0
-        rect m2 [expr {$lega_x - 0.14}] [expr {$t_y - 0.15}] [expr {$lega_x + 0.14}] [expr {$gate + 0.145}]
+        # code bit from the bottom edge to the first gate's A
+        set a_x [expr {$xs + 0.515}]
+        cut 1 $a_x $pin_y 0
+        cut 2 $a_x $pin_y 0
+        rect m2 [expr {$a_x - 0.2}] [expr {$pin_y - 0.2}] [expr {$a_x + 0.2}] [expr {$pin_y + 0.2}]
+        port T$bit m3 [expr {$a_x - 0.3}] 0 [expr {$a_x + 0.3}] [expr {$pin_y + 0.15}]
     }
 
     # rails and wells joined along the row
-    set row_x1 [expr {$slice_x + ($bits - 1) * $slice_pitch + 1.44}]
+    set row_x1 [expr {$slice_x + $bits * $slice_pitch}]
     rect m1 [expr {[get vss_x] - 0.4}] [expr {$rail_y - 0.22}] $row_x1 [expr {$rail_y + 0.22}]
     rect m1 $slice_x [expr {$rail_y + 3.56}] [dict get $units rail_x1] [expr {$rail_y + 4.0}]
     rect nwell [expr {$slice_x - 0.24}] [expr {$rail_y + 1.75}] [expr {$row_x1 + 0.24}] [expr {$rail_y + 4.17}]
 
+    # PD line over the row to the PD column
+    set pd_x [get pd_x]
+    rect m4 [expr {$slice_x + 1.2}] [expr {$pin_y - 0.2}] [expr {$pd_x + 0.2}] [expr {$pin_y + 0.2}]
+    cut 3 $pd_x $pin_y 0
+
     # LEGA and OUT1 buses, the same length, to the pair
     set pair_x [get pair_x]
-    set end [expr {$slice_x + ($bits - 1) * $slice_pitch + 3.06}]
+    set end [expr {$slice_x + ($bits - 1) * $slice_pitch + 3.96}]
     rect m4 [expr {$pair_x + 1.4}] [expr {$out_y - 0.3}] $end [expr {$out_y + 0.3}]
     rect m4 $pair_x [expr {$lega_y - 0.3}] $end [expr {$lega_y + 0.3}]
     via 3 [expr {$pair_x + 1.6}] [expr {$out_y - 0.2}] [expr {$pair_x + 1.8}] [expr {$out_y + 0.2}]
     via 3 [expr {$pair_x + 0.2}] [expr {$lega_y - 0.2}] [expr {$pair_x + 0.4}] [expr {$lega_y + 0.2}]
-    return [dict create lega_y $lega_y out_y $out_y]
+    return [dict create lega_y $lega_y out_y $out_y pd_y $pin_y]
 }
 
 # REPLICA PAIR
@@ -682,14 +708,15 @@ proc trimdac::draw_mirrors {} {
             foot {mos sg13_lv_nmos $name $x $y $w $l 0 viasrc 0 viadrn 0}
             diode {mos sg13_lv_nmos $name $x $y $w $l}
             cascode {mos sg13_lv_nmos $name $x $y $w $l 1}
+            pull {mos sg13_lv_nmos $name $x $y $w $l 0 viasrc 0}
         }
-        if {$role in {dummy unit foot}} {
+        if {$role in {dummy unit foot pull}} {
             rect m1 [expr {$x + $hl + 0.04}] [expr {$y - 0.18}] $rail_x0 [expr {$y + 0.18}]
         }
         if {$role in {dummy foot diode}} {
             tie_gate $x $y $w $l -1
         }
-        if {$role in {unit diode cascode}} {
+        if {$role in {unit diode cascode pull}} {
             set track [dict get $tracks $net]
             rect m2 [expr {$track - 0.15}] [expr {$y - 0.15}] $pad [expr {$y + 0.15}]
             cut 2 $track $y
@@ -721,6 +748,14 @@ proc trimdac::draw_mirrors {} {
                 set pref_y $y
                 cut 2 $pref_x $pref_y 0
             }
+            pull {
+                # both gate pads grow to the metal2 area rule, and the upper one
+                # takes the PD line
+                rect m2 [expr {$x - 0.14}] [expr {$y - $gy - 0.515}] [expr {$x + 0.14}] [expr {$y - $gy + 0.075}]
+                rect m2 [expr {$x - 0.14}] [expr {$y + $gy - 0.075}] [expr {$x + 0.14}] [expr {$y + $gy + 0.515}]
+                cut 2 $x [expr {$y + $gy + 0.2}] 0
+                dict lappend spans pd [expr {$y + $gy + 0.2}]
+            }
         }
         set top [expr {$y + $w / 2.0 + 0.37}]
     }
@@ -742,7 +777,7 @@ proc trimdac::draw_mirrors {} {
         dict lappend spans $net $join
     }
     return [dict create spans $spans tracks $tracks pref_x $pref_x pref_y $pref_y \
-        rail_x0 $rail_x0 rail_x1 $rail_x1 top $top]
+        rail_x0 $rail_x0 rail_x1 $rail_x1 top $top x $x]
 }
 
 # FILTER
@@ -806,7 +841,7 @@ proc trimdac::draw_filter {units} {
     set tie_y [expr {$fy - 1.6}]
     tie p [expr {$source + 1.0}] [expr {$tie_y - 0.15}] [expr {$drain - 1.0}] [expr {$tie_y + 0.15}]
 
-    return [dict create fx $fx fy $fy drain $drain tie_y $tie_y gate_y $gate_y \
+    return [dict create fx $fx fy $fy source $source drain $drain tie_y $tie_y gate_y $gate_y \
         plate_top $plate_top cap_right [expr {$cap_x + $plate}]]
 }
 
@@ -924,14 +959,15 @@ proc trimdac::draw {x y} {
     rect m5 $m5_x0 [expr {[dict get $filter plate_top] - 1.0}] $m5_x1 [expr {$vdd_y + 0.5}]
     via 4 [expr {$m5_x0 + 0.5}] [expr {$vdd_y - 0.4}] [expr {$m5_x1 - 0.5}] [expr {$vdd_y + 0.4}]
 
-    # MFILTER gate to VDD, its tie to VSS
+    # MFILTER gate to PD_N, its tie to VSS
     set gx [dict get $filter fx]
     set gy [dict get $filter gate_y]
+    set pd_n_y [expr {[dict get $filter fy] + 9.3}]
     cut 1 $gx $gy
     cut 2 $gx $gy 0
     rect m2 [expr {$gx - 0.2}] [expr {$gy - 0.2}] [expr {$gx + 0.2}] [expr {$gy + 0.2}]
-    rect m3 [expr {$gx - 0.2}] [expr {$gy - 0.15}] [expr {$gx + 0.2}] [expr {$vdd_y + 0.2}]
-    via 3 [expr {$gx - 0.1}] [expr {$vdd_y - 0.3}] [expr {$gx + 0.1}] [expr {$vdd_y + 0.3}] 0
+    rect m3 [expr {$gx - 0.2}] [expr {$gy - 0.15}] [expr {$gx + 0.2}] [expr {$pd_n_y + 0.15}]
+    cut 2 $gx $pd_n_y
     set tx [expr {[dict get $filter fx] - 4.0}]
     set ty [dict get $filter tie_y]
     stack 1 3 [expr {$tx - 0.3}] [expr {$ty - 0.1}] [expr {$tx + 0.3}] [expr {$ty + 0.1}]
@@ -984,6 +1020,32 @@ proc trimdac::draw {x y} {
     rect m3 [expr {$x - 0.2}] [dict get $replica vdd_y] [expr {$x + 0.2}] [expr {$vdd_y + 0.5}]
     via 3 [expr {$x - 0.1}] [expr {$vdd_y - 0.3}] [expr {$x + 0.1}] [expr {$vdd_y + 0.3}] 0
 
+    # PD AND REFRESH LINES
+    set pd_y [expr {$top - 1.0}]
+    set refresh_y [expr {$top - 2.0}]
+    set pd_x [get pd_x]
+    set row_y [dict get $switches pd_y]
+    port PD m3 [expr {$pd_x - 0.3}] 0 [expr {$pd_x + 0.3}] [expr {$row_y + 0.2}]
+    rect m3 [expr {$pd_x - 0.15}] $row_y [expr {$pd_x + 0.15}] [expr {$pd_y + 0.2}]
+    set x [dict get $mirrors x]
+    lassign [extent [dict get $mirrors spans pd]] y0 y1
+    rect m3 [expr {$x - 0.15}] [expr {$y0 - 0.15}] [expr {$x + 0.15}] [expr {$pd_y + 0.2}]
+    set timer [draw_timer $replica $pd_y $refresh_y $vss_y $vdd_y]
+    set refresh [draw_refresh $filter $pd_y $refresh_y $pref_y $vss_y $vdd_y]
+    set top_x [expr {[get cap_x] + 37.0}]
+    port PD m3 [expr {$top_x - 0.3}] [expr {$pd_y - 0.2}] [expr {$top_x + 0.3}] $height
+    set risers [list [dict get $timer pd_x] $x $pd_x [dict get $refresh pd_x] $top_x]
+    lassign [extent $risers] x0 x1
+    rect m4 [expr {$x0 - 0.2}] [expr {$pd_y - 0.2}] [expr {$x1 + 0.2}] [expr {$pd_y + 0.2}]
+    foreach x $risers {
+        cut 3 $x $pd_y 0
+    }
+    set x0 [dict get $timer refresh_x]
+    set x1 [dict get $refresh refresh_x]
+    rect m4 [expr {$x0 - 0.2}] [expr {$refresh_y - 0.2}] [expr {$x1 + 0.2}] [expr {$refresh_y + 0.2}]
+    cut 3 $x0 $refresh_y 0
+    cut 3 $x1 $refresh_y 0
+
     # PORTS ON THE TOP EDGE
     set x [dict get $replica pbias_x]
     port PBIAS m3 [expr {$x - 0.3}] [expr {[dict get $replica pbias_y] - 0.15}] [expr {$x + 0.3}] $height
@@ -992,6 +1054,199 @@ proc trimdac::draw {x y} {
     port LEGA m3 $pair_x [dict get $switches lega_y] [expr {$pair_x + 0.6}] $height
     port OUT1 m3 [expr {$pair_x + 1.4}] [dict get $switches out_y] [expr {$pair_x + 2.0}] $height
     return $ports
+}
+
+# WAKE TIMER
+# MWAKECHARGE sits above MCASBIAS on the PBIAS line and in its well.  The
+# timer capacitor lies to the left in a U of substrate ties, with MWAKERESET
+# and the refresh NOR2 between them, all joined by a WAKE_TIMER track on
+# metal3.
+proc trimdac::draw_timer {replica pd_y refresh_y vss_y vdd_y} {
+    variable pull_w
+    variable pull_l
+    variable charge_w
+    variable charge_l
+    variable timer_w
+    variable timer_l
+
+    set tx [dict get $replica pbias_x]
+    set by [dict get $replica cg_y]
+    set vdd_x [dict get $replica vdd_x]
+    set track [expr {$tx - 9.03}]
+
+    # MWAKECHARGE, gate on the PBIAS riser, source to the well tie
+    set cy [expr {$by + 2.0}]
+    set cd [expr {$charge_l / 2.0 + 0.19}]
+    mos sg13_lv_pmos MWAKECHARGE $tx $cy $charge_w $charge_l 0 viasrc 0
+    cut 2 $tx [expr {$cy - $charge_w / 2.0 - 0.22}]
+    rect m1 [expr {$tx + $cd}] [expr {$cy - 0.15}] [expr {$vdd_x + 0.15}] [expr {$cy + 0.15}]
+    tie n [expr {$vdd_x - 0.15}] [expr {$cy - 0.6}] [expr {$vdd_x + 0.15}] [expr {$cy + 0.6}]
+    stack 1 3 [expr {$vdd_x - 0.15}] [expr {$cy - 0.25}] [expr {$vdd_x + 0.15}] [expr {$cy + 0.25}]
+    rect nwell [expr {$tx - 1.5}] [expr {$by + 0.5}] [expr {$vdd_x + 0.6}] [expr {$cy + $charge_w / 2.0 + 0.9}]
+    rect m2 [expr {$track - 0.1}] [expr {$cy - 0.15}] [expr {$tx - $cd + 0.1}] [expr {$cy + 0.15}]
+    cut 2 $track $cy 0
+
+    # MWAKERESET, drain to the track, source to a tie that rises to the NOR2 rail
+    set ry [expr {$cy + 2.9}]
+    set rx [expr {$track + 0.94}]
+    set rd [expr {$pull_l / 2.0 + 0.19}]
+    set gy [expr {$pull_w / 2.0 + 0.22}]
+    mos sg13_lv_nmos MWAKERESET $rx $ry $pull_w $pull_l 0 viasrc 0
+    rect m2 [expr {$track - 0.1}] [expr {$ry - 0.15}] [expr {$rx - $rd + 0.1}] [expr {$ry + 0.15}]
+    cut 2 $track $ry 0
+    rect m2 [expr {$rx - 0.14}] [expr {$ry - $gy - 0.515}] [expr {$rx + 0.14}] [expr {$ry - $gy + 0.075}]
+    rect m2 [expr {$rx - 0.14}] [expr {$ry + $gy - 0.075}] [expr {$rx + 0.14}] [expr {$ry + $gy + 0.515}]
+    set tie_x [expr {$rx + 1.41}]
+    tie p [expr {$tie_x - 0.15}] [expr {$ry - 0.4}] [expr {$tie_x + 0.15}] [expr {$ry + 0.4}]
+    rect m1 [expr {$rx + $rd}] [expr {$ry - 0.15}] $tie_x [expr {$ry + 0.15}]
+
+    # MWAKECAP, source and drain to the tie U
+    set hx [expr {$timer_l / 2.0 + 0.34}]
+    set hy [expr {$timer_w / 2.0 + 0.37}]
+    set right [expr {$track - 0.81}]
+    set kx [expr {$right - 0.85 - $hx}]
+    set ky [expr {$ry + 2.5}]
+    mos sg13_lv_nmos MWAKECAP $kx $ky $timer_w $timer_l
+    set left [expr {$kx - $hx - 0.85}]
+    set low [expr {$ky - $hy - 0.85}]
+    tie p [expr {$left - 0.15}] $low [expr {$left + 0.15}] [expr {$ky + $hy}]
+    tie p [expr {$right - 0.15}] $low [expr {$right + 0.15}] [expr {$ky + $hy}]
+    tie p [expr {$left - 0.15}] [expr {$low - 0.15}] [expr {$right + 0.15}] [expr {$low + 0.15}]
+    foreach side {-1 1} {
+        set x0 [expr {$kx + $side * ($hx - 0.15)}]
+        set x1 [expr {$kx + $side * ($hx + 0.85)}]
+        rect m1 [expr {min($x0, $x1)}] [expr {$ky - 0.3}] [expr {max($x0, $x1)}] [expr {$ky + 0.3}]
+    }
+
+    # gate bar over to the track
+    set gate_y [expr {$ky + $hy - 0.15}]
+    cut 2 [expr {$kx + $hx - 1.0}] $gate_y
+    rect m3 [expr {$kx + $hx - 1.1}] [expr {$gate_y - 0.15}] [expr {$track + 0.15}] [expr {$gate_y + 0.15}]
+    rect m3 [expr {$track - 0.15}] [expr {$cy - 0.15}] [expr {$track + 0.15}] [expr {$gate_y + 0.15}]
+
+    # refresh NOR2, VSS rail joined to the tie U and the MWAKERESET tie, A from the track
+    set nx [expr {$track + 1.0}]
+    set ny [expr {$ky + 0.5}]
+    cell_at sg13g2_nor2_1 XNORREFRESH $nx $ny
+    rect m1 [expr {$right - 0.15}] [expr {$ny - 0.22}] $nx [expr {$ny + 0.22}]
+    rect m1 [expr {$tie_x - 0.15}] $ry [expr {$tie_x + 0.15}] $ny
+    set pin_y [expr {$ny + 1.685}]
+    cut 1 [expr {$nx + 0.515}] $pin_y 0
+    rect m2 [expr {$track - 0.1}] [expr {$pin_y - 0.14}] [expr {$nx + 0.615}] [expr {$pin_y + 0.14}]
+    cut 2 $track $pin_y 0
+
+    # PD to the NOR2 and the MWAKERESET gate
+    set pd_x [expr {$nx + 2.4}]
+    cut 1 [expr {$nx + 1.41}] $pin_y 0
+    rect m2 [expr {$nx + 1.31}] [expr {$pin_y - 0.14}] [expr {$pd_x + 0.1}] [expr {$pin_y + 0.14}]
+    cut 2 $pd_x $pin_y 0
+    set reset_gate [expr {$ry + $gy + 0.2}]
+    cut 2 $rx $reset_gate 0
+    rect m3 [expr {$rx - 0.15}] [expr {$reset_gate - 0.15}] [expr {$pd_x + 0.15}] [expr {$reset_gate + 0.15}]
+    rect m3 [expr {$pd_x - 0.15}] [expr {$reset_gate - 0.15}] [expr {$pd_x + 0.15}] [expr {$pd_y + 0.2}]
+
+    # REFRESH up to its line
+    set refresh_x [expr {$nx + 1.41}]
+    set out_y [expr {$ny + 2.9}]
+    cut 1 $refresh_x $out_y 0
+    cut 2 $refresh_x $out_y 0
+    rect m2 [expr {$refresh_x - 0.14}] [expr {$out_y - 0.26}] [expr {$refresh_x + 0.14}] [expr {$out_y + 0.26}]
+    rect m3 [expr {$refresh_x - 0.15}] [expr {$out_y - 0.15}] [expr {$refresh_x + 0.15}] [expr {$refresh_y + 0.2}]
+
+    # supplies up to the buses
+    set x [expr {$nx + 0.3}]
+    cut 1 $x [expr {$ny + 3.78}] 0
+    rect m2 [expr {$x - 0.15}] [expr {$ny + 3.6}] [expr {$x + 0.15}] [expr {$vdd_y + 0.3}]
+    stack 2 4 [expr {$x - 0.1}] [expr {$vdd_y - 0.3}] [expr {$x + 0.1}] [expr {$vdd_y + 0.3}]
+    cut 1 $right [expr {$ky + $hy - 0.5}] 0
+    rect m2 [expr {$right - 0.15}] [expr {$ky + $hy - 0.7}] [expr {$right + 0.15}] [expr {$vss_y + 0.3}]
+    stack 2 4 [expr {$right - 0.1}] [expr {$vss_y - 0.3}] [expr {$right + 0.1}] [expr {$vss_y + 0.3}]
+    return [dict create pd_x $pd_x refresh_x $refresh_x]
+}
+
+# PD INVERTER AND REFRESH SWITCH
+# Beside MFILTER: MREFRESH across PREF and PLINE at the MFILTER source, the
+# PD inverter on the VSS riser of the MFILTER tie, and MPDREF in its own
+# well, all under the PREF bus.
+proc trimdac::draw_refresh {filter pd_y refresh_y pref_y vss_y vdd_y} {
+    variable pull_w
+    variable pull_l
+    variable refresh_w
+    variable refresh_l
+
+    set fx [dict get $filter fx]
+    set fy [dict get $filter fy]
+    set source [dict get $filter source]
+    set pd_n_y [expr {$fy + 9.3}]
+
+    # MREFRESH, PLINE on the left to the MFILTER source riser
+    set rx [expr {$source + 3.4}]
+    set ry [expr {$fy + 4.4}]
+    set d [expr {$refresh_l / 2.0 + 0.19}]
+    set gy [expr {$refresh_w / 2.0 + 0.22}]
+    mos sg13_lv_nmos MREFRESH $rx $ry $refresh_w $refresh_l 1
+    rect m2 [expr {$source - 0.1}] [expr {$ry - 0.15}] [expr {$rx - $d}] [expr {$ry + 0.15}]
+    cut 2 $source $ry 0
+    rect m3 [expr {$source - 0.15}] $fy [expr {$source + 0.15}] [expr {$ry + 0.15}]
+    set x [expr {$rx + $d + 0.76}]
+    rect m2 [expr {$rx + $d}] [expr {$ry - 0.15}] [expr {$x + 0.1}] [expr {$ry + 0.15}]
+    cut 2 $x $ry 0
+    rect m3 [expr {$x - 0.15}] [expr {$ry - 0.15}] [expr {$x + 0.15}] [expr {$pref_y + 0.3}]
+    cut 3 $x $pref_y 0
+    rect m2 [expr {$rx - 0.14}] [expr {$ry - $gy - 0.515}] [expr {$rx + 0.14}] [expr {$ry - $gy + 0.075}]
+    rect m2 [expr {$rx - 0.14}] [expr {$ry + $gy - 0.075}] [expr {$rx + 0.14}] [expr {$ry + $gy + 0.515}]
+    cut 2 $rx [expr {$ry + $gy + 0.2}] 0
+    rect m3 [expr {$rx - 0.15}] [expr {$ry + $gy + 0.05}] [expr {$rx + 0.15}] [expr {$refresh_y + 0.2}]
+
+    # PD inverter, VSS rail on the tie riser
+    set ix [expr {$fx - 5.21}]
+    set iy [expr {$fy + 6.4}]
+    cell_at sg13g2_inv_1 XPDINV $ix $iy
+    stack 1 3 [expr {$fx - 4.15}] [expr {$iy - 0.25}] [expr {$fx - 3.85}] [expr {$iy + 0.25}]
+    set x [expr {$ix + 0.46}]
+    cut 1 $x [expr {$iy + 3.78}] 0
+    rect m2 [expr {$x - 0.15}] [expr {$iy + 3.6}] [expr {$x + 0.15}] [expr {$vdd_y + 0.3}]
+    stack 2 4 [expr {$x - 0.1}] [expr {$vdd_y - 0.3}] [expr {$x + 0.1}] [expr {$vdd_y + 0.3}]
+    set pd_x [expr {$ix + 0.4675}]
+    set a_y [expr {$iy + 1.685}]
+    cut 1 $pd_x $a_y 0
+    cut 2 $pd_x $a_y 0
+    rect m2 [expr {$pd_x - 0.2}] [expr {$a_y - 0.2}] [expr {$pd_x + 0.2}] [expr {$a_y + 0.2}]
+    rect m3 [expr {$pd_x - 0.15}] [expr {$a_y - 0.15}] [expr {$pd_x + 0.15}] [expr {$pd_y + 0.2}]
+
+    # MPDREF, PREF and VDD up to their buses, gate on the PD_N line
+    set mx [expr {$fx + 2.5}]
+    set my [expr {$fy + 8.4}]
+    set d [expr {$pull_l / 2.0 + 0.19}]
+    set gy [expr {$pull_w / 2.0 + 0.22}]
+    mos sg13_lv_pmos MPDREF $mx $my $pull_w $pull_l
+    foreach x [list [expr {$mx - $d}] [expr {$mx + $d}]] y [list $pref_y $vdd_y] side {-1 1} {
+        set x1 [expr {$x + $side * 0.3}]
+        rect m2 [expr {min($x - $side * 0.1, $x1)}] [expr {$my - 0.22}] [expr {max($x - $side * 0.1, $x1)}] [expr {$my + 0.22}]
+        cut 2 $x $my 0
+        rect m3 [expr {$x - 0.15}] [expr {$my - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.3}]
+        cut 3 $x $y 0
+    }
+    rect m2 [expr {$mx - 0.14}] [expr {$my - $gy - 0.515}] [expr {$mx + 0.14}] [expr {$my - $gy + 0.075}]
+    rect m2 [expr {$mx - 0.14}] [expr {$my + $gy - 0.075}] [expr {$mx + 0.14}] [expr {$pd_n_y + 0.14}]
+    tie n [expr {$mx + 1.05}] [expr {$my - 0.4}] [expr {$mx + 1.35}] [expr {$my + 0.4}]
+    rect m1 [expr {$mx + $d}] [expr {$my - 0.15}] [expr {$mx + 1.3}] [expr {$my + 0.15}]
+    rect nwell [expr {$mx - 0.95}] [expr {$my - 0.95}] [expr {$mx + 1.8}] [expr {$my + 1.1}]
+
+    # PD_N from the inverter to MPDREF and the MFILTER gate riser
+    cut 1 [expr {$ix + 0.97}] $pd_n_y 0
+    rect m2 [expr {$ix + 0.87}] [expr {$pd_n_y - 0.14}] [expr {$mx + 0.14}] [expr {$pd_n_y + 0.14}]
+    return [dict create pd_x $pd_x refresh_x $rx]
+}
+
+# kit cell with its origin at (x, y), instance d_NAME
+proc trimdac::cell_at {cell name x y} {
+    variable ox
+    variable oy
+    box values [snap [expr {$ox + $x}]]um [snap [expr {$oy + $y}]]um \
+        [snap [expr {$ox + $x}]]um [snap [expr {$oy + $y}]]um
+    getcell $cell
+    identify d_$name
 }
 
 # Magic writes rppd without EXTBlock (111/0), which the kit's rules need
