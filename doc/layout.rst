@@ -18,9 +18,9 @@ with implants and markers hidden.
 Floorplan
 ---------
 
-The core is 148.6 x 175.2 um (26,036 um2 of drawn area, the figure of signoff's lvs check).
+The core is 151.4 x 175.2 um (26,525 um2 of drawn area, the figure of signoff's lvs check).
 
-- The trim DAC fills the lower half (148.6 x 89.5 um). From left to right it holds the
+- The trim DAC fills the lower half (151.1 x 89.5 um). From left to right it holds the
   divider with the replica pair above it, the LEGA and OUT1 pair, the difference mirrors
   over the switches and inverters, the unit array, and CFILTER with MFILTER.
 - A 12 um channel above the DAC carries the wires from the DAC's top edge to the blocks
@@ -30,6 +30,32 @@ The core is 148.6 x 175.2 um (26,036 um2 of drawn area, the figure of signoff's 
   stage2, and the bias block in the upper right corner.
 - OUT runs about 70 um on a 2 um Metal3 wire from Cc's bottom plate to the port at the
   right edge.
+
+Mode devices
+------------
+
+The devices of BLANK and PD are drawn in the block scripts next to the devices that they
+switch.
+
+- Bias. A band at the bottom of the block holds the kit inverter for PD_N and one row with
+  MSP (four 1 um fingers) and MSI, beside the trunk columns, so that MSP's drop stays next
+  to the MN2 mirror. The pull-ups MPP and MPI share MPB's VDD well. MNR keeps its place,
+  its gate line now on PD_N. Three trunk columns carry PBIAS_SINK, IPR_SINK and PD_N. The
+  block is 58.2 x 40 um.
+- DAC. Each bit's slice holds two abutting NOR2 cells (pitch 3.84 um), with PD on Metal4
+  over their B inputs and rising in a column of its own beside the group tracks.
+  MPDCASCODE, MPDREPLICAB and MPDREPLICAA sit on top of the mirror column. The wake timer
+  is at the upper left: MWAKECHARGE in MCASBIAS's well, MWAKECAP in a U of substrate ties,
+  MWAKERESET and the refresh NOR2 beside them on a WAKE_TIMER track of Metal3. MREFRESH
+  lies across PREF and PLINE at MFILTER's source end, and MPDREF in its own well under the
+  PREF bus.
+- Compensation. MBO and the kit inverter for BLANK_N lie at the bottom of the block, MBS
+  above them and MZ on top, 1 um higher than the rules need, which holds the BLANK line's
+  coupling into MID near 0.5 fF (1.4 fF in the first cut). CB (cap_cmim, 36.5 um a side)
+  has a box of its own right of stage2, over the channel above the DAC, with OUT under its
+  bottom plate through a via row and CBT rising on Metal4.
+- Ports. BLANK is at the top edge left of the compensation, PD at the bottom edge beside
+  T0, and a second DAC port at the DAC's top edge takes PD up to the bias.
 
 Matching
 --------
@@ -62,19 +88,24 @@ Matching
      - 36 equal rppd units side by side with a dummy at each end, chained in a zigzag
    * - Cc
      - one cap_cmim beside stage2 with MZ next to it, the bottom plate (Metal5) on OUT
+   * - CB
+     - one cap_cmim of its own right of stage2, bottom plate on OUT as for Cc; its ratio to
+       Cc sets only the loop in BLANK, so the two are not matched
+   * - MSP, MSI
+     - one row beside the trunk columns and the MN2 rows, not matched
 
 Checks
 ------
 
-Each of the following was run on the GDS of commit ca554e0.
+Each of the following was run on the GDS of commit 1d78205.
 
 - DRC: the kit's KLayout deck finds no violation (``signoff run signoff/orgel_core.toml
   --only drc,lvs``). Antenna and density rules are not run by signoff.
 - LVS: Magic's extraction matches the hierarchical netlist of orgel_core and its five
-  leaves (286 devices in the extraction, 167 after dummies and parallel halves are
-  merged, 12 ports).
+  leaves (344 devices in the extraction, 222 after dummies and parallel halves are
+  merged, 14 ports).
 - LU.b and wide-metal spacing, measured by ``layout/rules.py``: the largest distance from
-  N+ active outside an n-well to a substrate tie is 9.33 um (limit 20 um), and no space
+  N+ active outside an n-well to a substrate tie is 9.32 um (limit 20 um), and no space
   beside a wide line on Metal1 to Metal5 is below the rule. The core has no TopMetal2, so
   that rule is measured only in the script's tests.
 
@@ -84,17 +115,22 @@ Extracted wiring capacitance (capacitance only, ``signoff extract``):
 Net        Total (fF)  Largest couplings (fF)
 =========  ==========  ======================================
 INN        25.4        TAIL 13.5, VREF 6.7, LEGA 4.1
-OUT1       86.7        VSS 30.4, TAIL 26.0, LEGA 13.0
-LEGA       64.4        TAIL 26.9, VSS 17.5, OUT1 13.0
-OUT        85.1        VDD 39.3, VSS 33.9, PBIAS 6.6
-PLINE      150.7       PREF 87.1, VDD 51.2, VSS 11.0
+OUT1       88.1        VSS 29.6, TAIL 26.0, LEGA 13.3
+LEGA       65.0        TAIL 26.9, VSS 17.5, OUT1 13.3
+OUT        118.6       VSS 55.6, VDD 41.7, CBT 8.8
+PLINE      152.4       PREF 87.6, VDD 51.1, VSS 11.7
 =========  ==========  ======================================
 
 Known limits
 ------------
 
-- The DAC's file is long (about 1,000 lines), because every one of its 100 devices and
-  their straps are written out.
+- The DAC's file is long (about 1,270 lines), because every one of its devices and
+  their straps are written out, apart from the NOR2 slices.
 - PLINE couples 87 fF to PREF across MFILTER, about 1.7% of CFILTER, so the filter passes
   that share of the reference's noise above its corner.
-- There is unused area above stage1 and to the right of stage2.
+- There is unused area above stage1. The area right of stage2 now holds CB.
+- OUT carries 34 fF more than before the modes, mostly CB's bottom plate over the VSS
+  rail in the channel.
+- Drawing one block alone (``ORGEL_BLOCK``, used by no target) no longer matches for the
+  compensation, since CB is drawn by the top script, and never matched for the DAC, whose
+  EXTBlock step runs only for the whole core.
