@@ -101,6 +101,69 @@ The trim procedure (``doc/trim.rst``) holds IN at the reference, waits 1 ms afte
 searches the bits MSB first at 27 C and 1.2 V and verifies the result. It waits six R C2
 time constants after each code change.
 
+Modes
+-----
+
+BLANK and PD are active-high 1.2 V CMOS inputs, low in normal operation.
+
+While BLANK is high, SB1 shorts INN to OUT and SB2 ties the pseudo-resistor's midpoint
+to OUT, the section nodes are tied to their rest, and 2 pF of extra Miller capacitance
+keeps the loop's crossover near its normal value. The core then follows VREF, the burst's
+current through C1 flows into the output stage, and OUT sits at VREF plus the trimmed
+offset. When BLANK falls, the switches' charge shifts OUT by a fraction of a millivolt,
+which decays with R C2.
+
+While PD is high, the macro takes no bias current from VDD. IBIAS keeps flowing into VSS,
+the two bias lines that set the offset (NBIAS and the DAC's filtered line) hold their
+charge, and the trim register keeps its code. OUT is not defined.
+
+The chip must keep this timing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sequence
+     - Timing
+   * - transmit burst
+     - BLANK rises 0.5 us or more before the burst and falls 0.2 us or more after it
+   * - power-down
+     - BLANK rises with or before PD and stays high through PD
+   * - wake
+     - PD falls with BLANK high, and BLANK falls 2 us or more after PD
+   * - first echo
+     - OUT is within 4 mV of its rest from 0.5 us after BLANK falls
+
+Figures of the extracted core from ``make check`` on commit 0a7bd13, worst of the four
+corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Figure
+     - Corner
+     - Bench
+   * - largest OUT error from 0.5 to 20 us after BLANK, 2 us burst of 0.8 V at 5 MHz
+     - 0.58 mV (limit 4 mV)
+     - ff_1v26_85c
+     - overload
+   * - same burst without BLANK, OUT error 5 us after it
+     - 214 mV (stretch goal 4 mV)
+     - ff_1v26_85c
+     - overload
+   * - loop phase margin with BLANK high
+     - 60.6 deg (limit 45 deg)
+     - ff_1v26_85c
+     - loop_blank
+   * - VDD current in PD
+     - 0.26 uA (limit 10 uA)
+     - ff_1v26_85c
+     - wake
+   * - largest OUT error from 3 to 20 us after PD falls, code 00000
+     - 0.57 mV (limit 4 mV)
+     - ss_1v14_85c
+     - wake
+
 Operating conditions
 --------------------
 
@@ -300,17 +363,21 @@ Layout
 
 .. image:: orgel_core_layout.png
 
-The drawn core is 148.6 x 175.2 um (26,036 um2, signoff's lvs check of the CI runs on
-commits 249179c and 4c7d2da), passes the kit's DRC deck with zero errors and matches its
+The drawn core is 151.4 x 175.2 um (26,525 um2, signoff's lvs check of ``make check`` on
+commit 0a7bd13), passes the kit's DRC deck with zero errors and matches its
 schematic.
 ``doc/layout.rst`` has the floorplan and the matching patterns.
 
 Known limits
 ------------
 
-- Range and step over mismatch: on 20 seeds at tt the span falls to 23.48 mV against
-  24 mV and the largest step reaches 0.883 mV against 0.8 mV. Three recorded attempts
+- Range and step over mismatch: on 20 seeds at tt the span falls to 22.98 mV against
+  24 mV and the largest step reaches 0.869 mV against 0.8 mV. Three recorded attempts
   (``doc/attempts/``) show that meeting both needs far more replica and unit area.
 - Ig R at fast process, 1.26 V and 0 C reads 0.47 mV against 0.3 mV. The trim at 27 C
   cancels it, so the trimmed output moves only by its drift.
-- PSRR at 1 MHz is 39.98 dB at ss_1v14_0c against the 40 dB stretch goal.
+- PSRR at 1 MHz is 38.16 dB at ss_1v14_0c against the 40 dB stretch goal. BLANK's CMOS
+  switches and their dummies couple INN to VDD through their n-wells and through BLANK_N,
+  which sits at VDD, and cost about 2 dB.
+- Without BLANK, a 0.8 V burst at IN leaves OUT up to 214 mV off its rest 5 us later
+  (stretch row overload_free_error). The chip must raise BLANK around every burst.

@@ -977,6 +977,18 @@ Wake
   tt and 0.57 mV at worst (ss_1v14_0c), and overload_blank_error fell from 0.42 to 0.27 mV
   at tt. G1 has no large capacitor and comes back within 1.5 us on its own.
 
+PSRR
+~~~~
+
+The stretch row psrr fell from 40.6 to 38.6 dB at tt (38.16 dB at ss_1v14_0c, make check
+on 0a7bd13). Design runs of the psrr bench at tt on the schematic, with devices deleted
+from the netlist of orgel_feedback, found the cause: 39.6 dB without the PMOS halves of
+SB1 and SB2 and their dummies, 40.7 dB without any mode device of the feedback network.
+The PMOS parts hang INN and MID on their VDD n-wells, and the NMOS dummies, whose gates sit
+on BLANK_N at VDD in normal operation, couple their channels to VDD. The row gates
+nothing and was missed before by 0.02 dB. We keep the complementary switches and their
+dummies for the release charge, and list the figure in ``signoff/pending``.
+
 Benches and model
 ~~~~~~~~~~~~~~~~~
 

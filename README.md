@@ -56,39 +56,36 @@ failures met on the way.
 
 ## Results
 
-The figures below come from `make check` in a CI run (`bash .ci/run` on a clean clone
-with an empty HOME) on commit 8ff6600 (`signoff run` on `signoff/orgel_trim.toml` and
-`signoff/orgel_core.toml`), which took 17.3 minutes on 8 cores and 72 core-minutes of
-user and system time. The analog figures are the same as those of the CI runs on ca554e0
-and 4c7d2da. Source "extraction" means the
-drawn core extracted by Magic (capacitance only) with the feedback network's schematic,
-which keeps its estimated wire loads. signoff prints such rows as "on the schematic",
-because a schematic cell takes part. The worst corner is named. Benches drive IN from
-500 ohm, load OUT with 2 pF, take IBIAS from a 10 uA bench source and VREF from 0.45 V
-through 1 kohm with 100 pF, and drive the code bits through kit buffers (code 10000 unless
-stated).
+The figures below come from `make check` on commit 0a7bd13 (`signoff run` on
+`signoff/orgel_trim.toml` and `signoff/orgel_core.toml`, 8 jobs), the same command that CI
+runs. Source "extraction" means the drawn core extracted by Magic (capacitance only) with
+the feedback network's schematic, which keeps its estimated wire loads. signoff prints
+such rows as "on the schematic", because a schematic cell takes part. The worst corner is
+named. Benches drive IN from 500 ohm, load OUT with 2 pF, take IBIAS from a 10 uA bench
+source and VREF from 0.45 V through 1 kohm with 100 pF, and drive the code bits, BLANK and
+PD through kit buffers (code 10000, BLANK and PD low, unless stated).
 
 | Row | Limit | Worst figure | At | Bench | Source |
 |---|---|---|---|---|---|
 | gain_typical | -2.04 to -1.96 V/V | -1.987 | tt | tone | extraction |
-| gain | -2.04 to -1.96 V/V | -1.987 (range -1.998 to -1.987) | ss_1v14_85c | tone | extraction |
-| closed_loop_bw | 18 MHz or more | 30.25 MHz | ss_1v14_85c | ac | extraction |
-| phase_margin | 60 deg or more | 71.5 deg | ff_1v26_85c | loop | extraction |
-| slew_rise | 25 V/us or more | 32.9 V/us | ss_1v14_85c | step | extraction |
-| slew_fall | 25 V/us or more | 35.1 V/us | ss_1v14_85c | step | extraction |
-| thd | -55 dBc or better | -67.2 dBc | ss_1v14_85c | tone | extraction |
-| output_noise | 250 uVrms or less | 214.8 uVrms | ff_1v26_85c | noise | extraction |
-| trimmed_offset | within 1.5 mV | -0.44 mV (20 seeds, 0 and 85 C) | tt, 85 C | trim | extraction |
-| untrimmed_offset_sigma | reported | 2.27 mV | tt | trim | extraction |
-| supply_current | 0.6 mA or less | 0.353 mA | tt | supply | extraction |
+| gain | -2.04 to -1.96 V/V | -1.987 (range -1.996 to -1.987) | ss_1v14_85c | tone | extraction |
+| closed_loop_bw | 18 MHz or more | 29.95 MHz | ss_1v14_85c | ac | extraction |
+| phase_margin | 60 deg or more | 71.4 deg | ff_1v26_85c | loop | extraction |
+| slew_rise | 25 V/us or more | 32.5 V/us | ss_1v14_85c | step | extraction |
+| slew_fall | 25 V/us or more | 34.7 V/us | ss_1v14_85c | step | extraction |
+| thd | -55 dBc or better | -67.1 dBc | ss_1v14_85c | tone | extraction |
+| output_noise | 250 uVrms or less | 215.3 uVrms | ff_1v26_85c | noise | extraction |
+| trimmed_offset | within 1.5 mV | -0.53 mV (20 seeds, 0 and 85 C) | tt, 85 C | trim | extraction |
+| untrimmed_offset_sigma | reported | 2.14 mV | tt | trim | extraction |
+| supply_current | 0.6 mA or less | 0.350 mA | tt | supply | extraction |
 | trim_range_low | -12 mV or below | -12.09 mV | ss_1v14_0c at 27 C, 1.2 V | trimdac | extraction |
-| trim_range_high | 12 mV or above | 12.08 mV | ff_1v26_85c at 27 C, 1.2 V | trimdac | extraction |
+| trim_range_high | 12 mV or above | 12.07 mV | ff_1v26_85c at 27 C, 1.2 V | trimdac | extraction |
 | trim_step | 0.8 mV or less | 0.795 mV | ff_1v26_85c at 27 C, 1.2 V | trimdac | extraction |
-| thd_typical (stretch) | -65 dBc or better | -69.1 dBc | tt | tone | extraction |
-| psrr (stretch) | 40 dB or more | 39.98 dB (missed) | ss_1v14_0c | psrr | extraction |
-| model_thd_agreement | within 3 dB | -0.96 dB (range -0.96 to +0.07) | ss_1v14_85c | model | model and extraction |
+| thd_typical (stretch) | -65 dBc or better | -69.0 dBc | tt | tone | extraction |
+| psrr (stretch) | 40 dB or more | 38.16 dB (missed) | ss_1v14_0c | psrr | extraction |
+| model_thd_agreement | within 3 dB | -0.91 dB (range -0.91 to -0.06) | ss_1v14_85c | model | model and extraction |
 | logic_failures | 0 | 0 | tt | logic | logic simulation (Icarus), offsets from extraction |
-| logic_checks | 32 or more | 206 | tt | logic | logic simulation (Icarus) |
+| logic_checks | 32 or more | 218 | tt | logic | logic simulation (Icarus) |
 | logic_reset_unknown | 0 | 0 | tt | logic | logic simulation (Icarus) |
 | flow_setup_slack | 0 ns or more | 7.01 ns | slow library | flow | routed register |
 | flow_hold_slack | 0 ns or more | 0.13 ns | fast library | flow | routed register |
@@ -98,35 +95,47 @@ Rows of the project's own, from the same run:
 
 | Row | Limit | Worst figure | At | Bench | Source |
 |---|---|---|---|---|---|
-| tone_dc_shift | within 1 mV | 0.116 mV | tt | tone | extraction |
-| tone_dc_settle | within 1 mV | -0.267 mV | ff_1v26_85c | tone | extraction |
-| pseudo_resistor_ig_r | 0.3 mV or less | 0.217 mV | ff_1v26_85c | feedback | schematic (feedback) |
-| pseudo_resistor_ig_r_cold | 0.3 mV or less | 0.468 mV (missed) | ff, 1.26 V, 0 C | feedback | schematic (feedback) |
+| tone_dc_shift | within 1 mV | 0.168 mV | tt | tone | extraction |
+| tone_dc_settle | within 1 mV | -0.470 mV | ff_1v26_85c | tone | extraction |
+| pseudo_resistor_ig_r | 0.3 mV or less | 0.228 mV | ff_1v26_85c | feedback | schematic (feedback) |
+| pseudo_resistor_ig_r_cold | 0.3 mV or less | 0.469 mV (missed) | ff, 1.26 V, 0 C | feedback | schematic (feedback) |
 | pseudo_resistor_odd | 30% or less | 23.6% | ss_1v14_0c | feedback | schematic (feedback) |
-| powerup_out_settle | 200 us or less | 146.8 us | ss_1v14_0c | powerup | extraction |
+| powerup_out_settle | 200 us or less | 153.7 us | ss_1v14_0c | powerup | extraction |
 | powerup_unit_current | 0.99 to 1.01 | 1.000 | every corner | powerup | extraction |
-| trim_span_mismatch | 24 mV or more | 23.48 mV (missed, 20 seeds) | tt, 27 C | trimdac | extraction |
-| trim_step_mismatch | 0.8 mV or less | 0.883 mV (missed, 20 seeds) | tt, 27 C | trimdac | extraction |
-| model_gain | -2.04 to -1.96 V/V | -2.006 (range -2.006 to -1.988) | ff_1v26_85c | model | model |
-| model_thd_agreement_3mhz | within 3 dB | -1.50 dB (range -1.50 to +0.53) | ss_1v14_85c | model | model and extraction |
+| trim_span_mismatch | 24 mV or more | 22.98 mV (missed, 20 seeds) | tt, 27 C | trimdac | extraction |
+| trim_step_mismatch | 0.8 mV or less | 0.869 mV (missed, 20 seeds) | tt, 27 C | trimdac | extraction |
+| overload_blank_error | 4 mV or less | 0.584 mV | ff_1v26_85c | overload | extraction |
+| phase_margin_blank | 45 deg or more | 60.6 deg | ff_1v26_85c | loop_blank | extraction |
+| overload_free_error (stretch) | 4 mV or less | 213.9 mV (missed; 14.3 at ss_1v14_0c) | ff_1v26_85c | overload | extraction |
+| pd_supply_current | 10 uA or less | 0.258 uA | ff_1v26_85c | wake | extraction |
+| wake_error | 4 mV or less | 0.569 mV | ss_1v14_85c | wake | extraction |
+| model_gain | -2.04 to -1.96 V/V | -2.003 (range -2.003 to -1.988) | ff_1v26_85c | model | model |
+| model_thd_agreement_3mhz | within 3 dB | -1.55 dB (range -1.55 to +0.17) | ss_1v14_85c | model | model and extraction |
 | model_rest_dc | within 1 mV | 0.000 mV | every corner | model | model |
-| model_step_small | within 10% | +4.1% (range +2.3 to +4.1%) | ss_1v14_0c | model | model and extraction |
-| register_code_error | 0.5 steps or less | 0.043 steps | ff_1v26_85c | register | extraction, routed register's CDL netlist in kit cells |
-| register_shift_move | 0.1 steps or less | 0.021 steps | ff_1v26_85c | register | extraction, routed register's CDL netlist in kit cells |
-| register_reset | 0.1 steps or less | 0.042 steps | ff_1v26_85c | register | extraction, routed register's CDL netlist in kit cells |
-| register_reload | 0.1 steps or less | 0.019 steps | ff_1v26_85c | register | extraction, routed register's CDL netlist in kit cells |
+| model_step_small | within 10% | +4.0% (range +2.0 to +4.0%) | ss_1v14_0c | model | model and extraction |
+| register_code_error | 0.5 steps or less | 0.035 steps | ff_1v26_85c | register | extraction, routed register's CDL netlist in kit cells |
+| register_shift_move | 0.1 steps or less | 0.019 steps | ff_1v26_85c | register | extraction, routed register's CDL netlist in kit cells |
+| register_reset | 0.1 steps or less | 0.040 steps | ff_1v26_85c | register | extraction, routed register's CDL netlist in kit cells |
+| register_reload | 0.1 steps or less | 0.020 steps | ff_1v26_85c | register | extraction, routed register's CDL netlist in kit cells |
 | core_dc_gain (orgel_core alone) | 46 dB or more | 51.6 dB | ff_1v26_85c | core | extraction |
-| lu_b_tie_distance | 20 um or less | 9.33 um | layout | rules | layout |
+| lu_b_tie_distance | 20 um or less | 9.32 um | layout | rules | layout |
 | wide-metal spacing, Metal1 to Metal5 | no violation | 0 | layout | rules | layout |
 
+The mode benches run the whole macro: overload puts 2 us of 0.8 V peak at 5 MHz on IN
+with BLANK high from 0.5 us before the burst to 0.2 us after it, at codes 10000 and 00000,
+and wake holds PD for 100 us at code 00000 with IBIAS from its own source. In PD the
+bench's IBIAS source still delivers its 10 uA, into VSS.
+
 The core passes the kit's DRC deck with zero errors and matches its schematic in LVS
-(`signoff/orgel_core.toml`). The four planted faults are caught in the same run: C2 two
+(`signoff/orgel_core.toml`). The five planted faults are caught in the same run: C2 two
 units short (gain_typical), C1 one unit short (model_gain), SLOAD that also shifts
-(logic_failures) and the missing via under Cc's plate (LVS of the core). The datasheet
-(`doc/datasheet.rst`) gives min, typical and max of every row from this run. The two mismatch rows are out of reach after three recorded
-attempts (`doc/attempts/`, and the design notes), and the cold fast case of Ig R is kept
-as a row. All three stay open in `signoff/pending` with their reasons. The crossings of
-the ranges, run once outside CI with `make crossings`, are in `doc/design_notes.rst`.
+(logic_failures), the G2 boost switch on the wrong phase of BLANK (wake_error) and the
+missing via under Cc's plate (LVS of the core). The datasheet (`doc/datasheet.rst`) gives
+min, typical and max of every row from this run. The two mismatch rows are out of reach
+after three recorded attempts (`doc/attempts/`, and the design notes), and the cold fast
+case of Ig R is kept as a row. All three stay open in `signoff/pending` with their
+reasons, with the two missed stretch rows. The crossings of the ranges, run once outside
+CI with `make crossings`, are in `doc/design_notes.rst`.
 
 ## Model
 
