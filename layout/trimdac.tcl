@@ -1154,14 +1154,18 @@ proc trimdac::draw_timer {replica pd_y refresh_y vss_y vdd_y} {
     rect m3 [expr {$refresh_x - 0.15}] [expr {$out_y - 0.15}] [expr {$refresh_x + 0.15}] [expr {$refresh_y + 0.2}]
 
     # supplies up to the buses
-    set x [expr {$nx + 0.3}]
-    cut 1 $x [expr {$ny + 3.78}] 0
-    rect m2 [expr {$x - 0.15}] [expr {$ny + 3.6}] [expr {$x + 0.15}] [expr {$vdd_y + 0.3}]
-    stack 2 4 [expr {$x - 0.1}] [expr {$vdd_y - 0.3}] [expr {$x + 0.1}] [expr {$vdd_y + 0.3}]
+    vdd_riser [expr {$nx + 0.3}] $ny $vdd_y
     cut 1 $right [expr {$ky + $hy - 0.5}] 0
     rect m2 [expr {$right - 0.15}] [expr {$ky + $hy - 0.7}] [expr {$right + 0.15}] [expr {$vss_y + 0.3}]
     stack 2 4 [expr {$right - 0.1}] [expr {$vss_y - 0.3}] [expr {$right + 0.1}] [expr {$vss_y + 0.3}]
     return [dict create pd_x $pd_x refresh_x $refresh_x]
+}
+
+# VDD rail of a kit cell at y up to the VDD bus, at x
+proc trimdac::vdd_riser {x y vdd_y} {
+    cut 1 $x [expr {$y + 3.78}] 0
+    rect m2 [expr {$x - 0.15}] [expr {$y + 3.6}] [expr {$x + 0.15}] [expr {$vdd_y + 0.3}]
+    stack 2 4 [expr {$x - 0.1}] [expr {$vdd_y - 0.3}] [expr {$x + 0.1}] [expr {$vdd_y + 0.3}]
 }
 
 # PD INVERTER AND REFRESH SWITCH
@@ -1203,10 +1207,7 @@ proc trimdac::draw_refresh {filter pd_y refresh_y pref_y vss_y vdd_y} {
     set iy [expr {$fy + 6.4}]
     cell_at sg13g2_inv_1 XPDINV $ix $iy
     stack 1 3 [expr {$fx - 4.15}] [expr {$iy - 0.25}] [expr {$fx - 3.85}] [expr {$iy + 0.25}]
-    set x [expr {$ix + 0.46}]
-    cut 1 $x [expr {$iy + 3.78}] 0
-    rect m2 [expr {$x - 0.15}] [expr {$iy + 3.6}] [expr {$x + 0.15}] [expr {$vdd_y + 0.3}]
-    stack 2 4 [expr {$x - 0.1}] [expr {$vdd_y - 0.3}] [expr {$x + 0.1}] [expr {$vdd_y + 0.3}]
+    vdd_riser [expr {$ix + 0.46}] $iy $vdd_y
     set pd_x [expr {$ix + 0.4675}]
     set a_y [expr {$iy + 1.685}]
     cut 1 $pd_x $a_y 0
