@@ -178,10 +178,10 @@ Crossings of the ranges
 -----------------------
 
 Each block's short benches ran once at the crossings that the specification's ranges
-allow, outside CI, with ``make crossings`` on commit 848ff7f (schematic, every bench of
-``benches/crossings.tcl`` at four corners of its own configuration under build/, 5.5
-minutes on four cores). The mismatch rows also ran 20 samples a corner in that run;
-the target now passes ``--samples 0``, since those rows belong to tt.
+allow, outside CI, with ``make crossings`` on commit 81cb4d5 (extracted core with the
+feedback network's schematic, every bench of ``benches/crossings.tcl`` at four corners of
+its own configuration under build/, 8 jobs, no mismatch samples). The first run, on commit
+848ff7f before the modes, gave figures within a few percent of these.
 
 .. list-table::
    :header-rows: 1
@@ -192,48 +192,64 @@ the target now passes ``--samples 0``, since those rows belong to tt.
      - ss, bcs passives, 1.14 V, 85 C
      - ff, wcs passives, 1.26 V, 85 C
    * - bw_mhz (ac)
-     - 37.1
-     - 38.5
-     - 36.0
-     - 32.7
+     - 38.2
+     - 39.7
+     - 37.0
+     - 33.6
    * - pm_deg (loop)
-     - 78.9
-     - 74.7
-     - 76.4
-     - 77.3
+     - 76.3
+     - 71.9
+     - 73.3
+     - 74.8
    * - sr_rise_vus, sr_fall_vus (step)
-     - 39.1, 42.0
-     - 41.1, 45.9
-     - 39.2, 42.1
-     - 36.0, 38.9
+     - 38.3, 42.3
+     - 40.1, 46.2
+     - 38.2, 42.6
+     - 35.5, 39.3
    * - onoise_uvrms (noise)
-     - 153
-     - 215
-     - 208
-     - 200
+     - 154
+     - 217
+     - 210
+     - 201
    * - idd_ma (supply)
-     - 0.351
-     - 0.358
-     - 0.339
-     - 0.369
+     - 0.347
+     - 0.355
+     - 0.335
+     - 0.366
    * - vos_min_mv, vos_max_mv, step_max_mv (trimdac, 27 C, 1.2 V)
-     - -12.12, 12.32, 0.795
-     - -12.42, 12.09, 0.796
-     - -12.12, 12.31, 0.794
-     - -12.42, 12.09, 0.796
+     - -12.10, 12.29, 0.793
+     - -12.41, 12.07, 0.795
+     - -12.09, 12.28, 0.793
+     - -12.41, 12.07, 0.795
    * - pr_ig_r_mv, pr_odd_error_pct (feedback)
      - 0.110, 23.2
-     - 0.212, 17.7
-     - 0.046, 19.8
-     - 0.217, 17.3
+     - 0.222, 17.5
+     - 0.046, 19.7
+     - 0.228, 17.0
    * - out_settle_us, unit_ratio (powerup)
-     - 141, 1.000
-     - 23, 1.000
-     - 41, 1.000
-     - 27, 1.000
+     - 149, 1.000
+     - 24, 1.000
+     - 43, 1.000
+     - 29, 1.000
+   * - blank_error_mv, free_error_mv (overload)
+     - 0.24, 25.1
+     - 0.61, 137
+     - 0.15, 103
+     - 0.64, 200
+   * - pd_supply_ua, wake_error_mv (wake)
+     - 0.0016, 0.51
+     - 0.238, 0.53
+     - 0.014, 0.43
+     - 0.258, 0.57
+   * - nbias_error_mv, pline_error_mv (wake)
+     - -0.001, 0.29
+     - -0.109, 2.16
+     - -0.062, 1.05
+     - -0.044, 1.68
 
-Every row held at the four crossings. One more case lies inside the ranges: fast process
-at 1.26 V and 0 C, where the pseudo-resistor is largest while M1 still leaks. A design
+Every row held at the four crossings, apart from the stretch row overload_free_error,
+which misses at every corner (BLANK is the recovery that the chip uses). One more case
+lies inside the ranges: fast process at 1.26 V and 0 C, where the pseudo-resistor is largest while M1 still leaks. A design
 run of the feedback bench there gave Ig R of 0.47 mV (0.38 mV at 27 C), above the
 0.3 mV of pseudo_resistor_ig_r.
 
