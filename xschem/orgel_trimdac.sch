@@ -529,6 +529,7 @@ C {lab_pin.sym} 2860 1360 0 1 {name=l380 lab=STEER_LEGA4}
 T {PD holds PLINE on CFILTER with MFILTER and every MLEGA and MOUT open, so MUNIT passes nothing.} 0 1600 0 0 0.2 0.2 {}
 T {PD pulls PREF to VDD (MREF off), CASCODE_GATE to VSS (MCASDIODE, MCASCODE off),} 0 1620 0 0 0.2 0.2 {}
 T {REPLICA_A to VSS (MNA, MNB off) and REPLICA_B to VSS (MND, MNE off). PBIAS at VDD from orgel_bias turns off MRTAIL and MCASBIAS.} 0 1640 0 0 0.2 0.2 {}
+T {MPDREF, MPDCASCODE, MPDREPLICAA, MPDREPLICAB: 0.5u/0.5u, small because nothing drives these lines once PBIAS is at VDD} 0 1660 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 1760 0 0 {name=XPDINV VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -40 1760 0 0 {name=l381 lab=PD}
 C {lab_pin.sym} 40 1760 0 1 {name=l382 lab=PD_N}
@@ -555,6 +556,7 @@ C {lab_pin.sym} 820 1760 0 1 {name=l398 lab=VSS}
 T {The units' gate current moves the held PLINE by 10 mV (tt) to 23 mV (ff_1v26_85c) in 100 us of PD, too much for MFILTER to remove before BLANK falls.} 0 1860 0 0 0.2 0.2 {}
 T {MREFRESH therefore shorts MFILTER from PD falling until WAKE_TIMER, charged by MWAKECHARGE (the current of MCASBIAS), crosses the NOR threshold.} 0 1880 0 0 0.2 0.2 {}
 T {MWAKECAP sets that to 1.0 to 1.35 us over ss_1v14_0c, tt and ff_1v26_85c, so REFRESH ends with BLANK still high. It also runs once at power-up.} 0 1900 0 0 0.2 0.2 {}
+T {MWAKECHARGE: MCASBIAS's size, so its current follows PBIAS. MWAKERESET: 0.5u/0.5u, empties the timer in PD. MREFRESH: 4u/0.5u, a few kohm against MFILTER's 1.45 Mohm, so PLINE follows PREF within the refresh.} 0 1920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1960 0 0 {name=MWAKERESET l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1930 0 1 {name=l399 lab=WAKE_TIMER}
 C {lab_pin.sym} -20 1960 0 0 {name=l400 lab=PD}

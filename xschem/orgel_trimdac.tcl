@@ -167,6 +167,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
 note 0 1600 "PD holds PLINE on CFILTER with MFILTER and every MLEGA and MOUT open, so MUNIT passes nothing."
 note 0 1620 "PD pulls PREF to VDD (MREF off), CASCODE_GATE to VSS (MCASDIODE, MCASCODE off),"
 note 0 1640 "REPLICA_A to VSS (MNA, MNB off) and REPLICA_B to VSS (MND, MNE off). PBIAS at VDD from orgel_bias turns off MRTAIL and MCASBIAS."
+note 0 1660 "MPDREF, MPDCASCODE, MPDREPLICAA, MPDREPLICAB: 0.5u/0.5u, small because nothing drives these lines once PBIAS is at VDD"
 inverter 0 1760 XPDINV PD PD_N
 pmos 200 1760 MPDREF 0.5u 0.5u 1 PREF PD_N VDD VDD
 nmos 400 1760 MPDCASCODE 0.5u 0.5u 1 CASCODE_GATE PD VSS VSS
@@ -177,6 +178,7 @@ nmos 800 1760 MPDREPLICAB 0.5u 0.5u 1 REPLICA_B PD VSS VSS
 note 0 1860 "The units' gate current moves the held PLINE by 10 mV (tt) to 23 mV (ff_1v26_85c) in 100 us of PD, too much for MFILTER to remove before BLANK falls."
 note 0 1880 "MREFRESH therefore shorts MFILTER from PD falling until WAKE_TIMER, charged by MWAKECHARGE (the current of MCASBIAS), crosses the NOR threshold."
 note 0 1900 "MWAKECAP sets that to 1.0 to 1.35 us over ss_1v14_0c, tt and ff_1v26_85c, so REFRESH ends with BLANK still high. It also runs once at power-up."
+note 0 1920 "MWAKECHARGE: MCASBIAS's size, so its current follows PBIAS. MWAKERESET: 0.5u/0.5u, empties the timer in PD. MREFRESH: 4u/0.5u, a few kohm against MFILTER's 1.45 Mohm, so PLINE follows PREF within the refresh."
 nmos 0 1960 MWAKERESET 0.5u 0.5u 1 WAKE_TIMER PD VSS VSS
 pmos 200 1960 MWAKECHARGE 0.5u 1u 1 WAKE_TIMER PBIAS VDD VDD
 nmos 400 1960 MWAKECAP 8u 16u 1 VSS WAKE_TIMER VSS VSS
