@@ -58,7 +58,9 @@ failures met on the way.
 
 The figures below come from `make check` on commit 0a7bd13 (`signoff run` on
 `signoff/orgel_trim.toml` and `signoff/orgel_core.toml`, 8 jobs), the same command that CI
-runs. Source "extraction" means the drawn core extracted by Magic (capacitance only) with
+runs. A CI run (`bash .ci/run` on a clean clone with an empty HOME) on commit f610ebe gave
+the same value for every row and sample, in 24.6 minutes on 8 cores and 107 core-minutes
+of user and system time. Source "extraction" means the drawn core extracted by Magic (capacitance only) with
 the feedback network's schematic, which keeps its estimated wire loads. signoff prints
 such rows as "on the schematic", because a schematic cell takes part. The worst corner is
 named. Benches drive IN from 500 ohm, load OUT with 2 pF, take IBIAS from a 10 uA bench
