@@ -975,8 +975,9 @@ NSINK to VSS. The VDD pin takes 8.7 nA at tt and 0.27 uA at ff_1v26_85c in PD (w
   wake). Fix: no dummies. The charge that a series switch leaves when it opens comes back
   when it closes.
 - NBIAS still droops by 36 to 80 mV in 100 us of PD through the gate current of MNC, MN2
-  and MNI. MNR brings it back in 0.2 to 0.33 us at tt, far inside the 2 us hold; the wake
-  bench prints NBIAS within 0.06 mV of its level when BLANK falls at every corner (m17).
+  and MNI. MNR brings it back in 0.2 to 0.33 us at tt, far inside the 2 us hold. In the CI
+  run on f610ebe the wake bench prints NBIAS within 0.07 mV and PLINE within 2.42 mV
+  (ss_1v14_85c) of their levels when BLANK falls, at every corner (m17).
   That time constant puts the filter's corner near 0.5 MHz, above both figures of the
   review's finding, and the schematic's note now gives the measured time constant.
 
