@@ -1006,6 +1006,29 @@ on BLANK_N at VDD in normal operation, couple their channels to VDD. The row gat
 nothing and was missed before by 0.02 dB. We keep the complementary switches and their
 dummies for the release charge, and list the figure in ``signoff/pending``.
 
+Drawn mode devices
+~~~~~~~~~~~~~~~~~~
+
+Met while drawing the new devices of the core, each found by ``signoff run
+signoff/orgel_core.toml --only drc,lvs`` or ``signoff extract`` and mended before the
+layout of commit 1d78205:
+
+- M2.b and M1.d at the 0.13 um switches MBS and MBO. The gate via's Metal2 pad sat
+  0.055 um from the drain and source strips, and the lower pad had 0.08 um2 of Metal1.
+  Fix: for gates under 0.3 um, ``core::row`` raises the gate via by 0.35 um and grows the
+  lower pad. Rows with longer gates are unchanged.
+- NW.f and pSD.b in the bias block's PD row. Its substrate tie started 0.46 um from the
+  kit inverter's n-well. Fix: the tie starts inside the row, and the inverter's VSS rail
+  is drawn over to it.
+- M2.d and M3.d (minimum area) on the via stacks of the ten NOR2 inputs, on single-finger
+  strips that carry no other metal (MWAKECHARGE, MWAKERESET, MPDREF) and on the PD
+  inverter's VSS stack. Fix: larger pads, and no source via on MWAKECHARGE and
+  MWAKERESET.
+- BLANK into MID. The first cut ran the BLANK gate line 0.43 um from MZ's MID strap,
+  1.4 fF in the extraction. Fix: MZ moved up 1 um, 0.5 fF.
+- CB refused by the generator, whose cap_cmim stops at 30 um by default. Fix: CB is drawn
+  with ``wmax`` and ``lmax`` set to its side.
+
 Benches and model
 ~~~~~~~~~~~~~~~~~
 
