@@ -36,14 +36,16 @@ JOBS     ?= 8
 crossings: netlists
 	tclsh benches/crossings.tcl $(JOBS)
 
-# Every configuration runs, each into its own log, whose last line is its verdict.
+# Every configuration runs, each into its own log, whose last line is its verdict, and
+# its wall, user and system time go into a file beside the log.
 check: netlists layout test
 	@mkdir -p build/check
 	@status=0; \
 	for config in $(CONFIGS); do \
-	    log=build/check/$$(basename $$config .toml).log; \
-	    signoff run -j $(JOBS) $$config > $$log 2>&1 || status=1; \
-	    cat $$log; \
+	    name=build/check/$$(basename $$config .toml); \
+	    /usr/bin/time -f "$$config: %e s wall, %U s user, %S s system" -o $$name.time \
+	        signoff run -j $(JOBS) $$config > $$name.log 2>&1 || status=1; \
+	    cat $$name.log; \
 	done; \
 	exit $$status
 
