@@ -166,57 +166,25 @@ C {lab_pin.sym} 1200 1310 0 1 {name=l85 lab=NSINK}
 C {lab_pin.sym} 1200 1370 0 1 {name=l86 lab=VSS}
 
 T {BLANK SWITCHES} 0 1480 0 0 0.3 0.3 {}
-T {While BLANK is high, SB1 closes the loop from INN to OUT, SB2 ties MID to OUT, and the core follows VREF. XINVB
-gives BLANK_N inside the cell. SB1 (MSB1N, MSB1P: w=2u l=0.13u) carries the burst current of C1, 50 uA peak, through
-1.3 kohm at tt and 2.9 kohm at ss_1v14_0c. It is sized for its charge, which stays on INN when BLANK falls and moves OUT
-by 1 mV for every 0.75 fC. Near 0.45 V the PMOS half barely conducts and is there to cancel the overlap feedthrough of
-the NMOS half. The dummies MDB1N and MDB1P (w=1u) have both ends on INN and the opposite gate phase, so that they take
-back the half of each channel charge that goes to INN.} 0 1520 0 0 0.25 0.25 {}
-T {SB2 (MSB2N, MSB2P: w=0.5u, dummies w=0.25u) carries the current of C1C and C1D, a quarter of that of SB1, so at a
-quarter of the width it keeps MID close to INN during the burst.} 0 1640 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 1740 0 0 {name=XINVB VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -40 1740 0 0 {name=l87 lab=BLANK}
-C {lab_pin.sym} 40 1740 0 1 {name=l88 lab=BLANK_N}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1740 0 0 {name=MSB1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {While BLANK is high, SB1 closes the loop from INN to OUT, SB2 ties MID to OUT, and the core follows VREF. Both are
+NMOS alone, gate on BLANK and bulk on VSS, so that no gate or well on INN or MID sits at VDD in normal operation
+(complementary switches with dummies cost 2 dB of PSRR). SB1 (MSB1: w=2u l=0.13u) is 2.9 kohm at ss_1v14_0c and
+carries 38 uA of the burst (C1A and C1B) there with INN within -37 and +100 mV of its rest. At 1.5u OUT swung from
+0.27 to 0.95 V, G2 was left 20 mV high, and OUT was 3.7 mV off 10 us after BLANK fell. The channel charge and overlap
+feedthrough stay on INN when BLANK falls and move OUT by 1 mV for every 0.75 fC, about 2.5 mV at ff_1v26_85c, where
+3u would give 3.7 mV.} 0 1520 0 0 0.25 0.25 {}
+T {SB2 (MSB2: w=0.5u) carries the current of C1C and C1D, a quarter of the burst's, so at a quarter of the width it
+keeps MID within 60 mV of its rest during the burst at ss_1v14_0c.} 0 1660 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1740 0 0 {name=MSB1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1710 0 1 {name=l89 lab=INN}
 C {lab_pin.sym} 180 1740 0 0 {name=l90 lab=BLANK}
 C {lab_pin.sym} 220 1770 0 1 {name=l91 lab=OUT}
 C {lab_pin.sym} 220 1740 0 1 {name=l92 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 1740 0 0 {name=MSB1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 360 1770 0 1 {name=l93 lab=OUT}
-C {lab_pin.sym} 320 1740 0 0 {name=l94 lab=BLANK_N}
-C {lab_pin.sym} 360 1710 0 1 {name=l95 lab=INN}
-C {lab_pin.sym} 360 1740 0 1 {name=l96 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1740 0 0 {name=MDB1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 1710 0 1 {name=l97 lab=INN}
-C {lab_pin.sym} 460 1740 0 0 {name=l98 lab=BLANK_N}
-C {lab_pin.sym} 500 1770 0 1 {name=l99 lab=INN}
-C {lab_pin.sym} 500 1740 0 1 {name=l100 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 1740 0 0 {name=MDB1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 1770 0 1 {name=l101 lab=INN}
-C {lab_pin.sym} 600 1740 0 0 {name=l102 lab=BLANK}
-C {lab_pin.sym} 640 1710 0 1 {name=l103 lab=INN}
-C {lab_pin.sym} 640 1740 0 1 {name=l104 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1900 0 0 {name=MSB2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1900 0 0 {name=MSB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1870 0 1 {name=l105 lab=MID}
 C {lab_pin.sym} 180 1900 0 0 {name=l106 lab=BLANK}
 C {lab_pin.sym} 220 1930 0 1 {name=l107 lab=OUT}
 C {lab_pin.sym} 220 1900 0 1 {name=l108 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 1900 0 0 {name=MSB2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 360 1930 0 1 {name=l109 lab=OUT}
-C {lab_pin.sym} 320 1900 0 0 {name=l110 lab=BLANK_N}
-C {lab_pin.sym} 360 1870 0 1 {name=l111 lab=MID}
-C {lab_pin.sym} 360 1900 0 1 {name=l112 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1900 0 0 {name=MDB2N l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 1870 0 1 {name=l113 lab=MID}
-C {lab_pin.sym} 460 1900 0 0 {name=l114 lab=BLANK_N}
-C {lab_pin.sym} 500 1930 0 1 {name=l115 lab=MID}
-C {lab_pin.sym} 500 1900 0 1 {name=l116 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 1900 0 0 {name=MDB2P l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 1930 0 1 {name=l117 lab=MID}
-C {lab_pin.sym} 600 1900 0 0 {name=l118 lab=BLANK}
-C {lab_pin.sym} 640 1870 0 1 {name=l119 lab=MID}
-C {lab_pin.sym} 640 1900 0 1 {name=l120 lab=VDD}
 
 T {SECTION NODES IN BLANK} 0 2000 0 0 0.3 0.3 {}
 T {MSX1 ties X1 to MID, and MSX2M and MSX2O tie X2 to both MID and OUT (w=0.3u l=0.13u each). G1 and G2 are left to
@@ -244,7 +212,10 @@ T {G2 BOOST IN BLANK} 0 2560 0 0 0.3 0.3 {}
 T {CG2M and CG2O carry G2 with MID and OUT, so G2 comes out of PD 0.17 V above its rest, and at 14 nA its follower
 needs 6 us to bring it down. While BLANK is high, MF2B and MS2B add eight times MF2 and MS2 at the same current
 density, so G2 sits at its own rest and settles within 0.3 us. MF2B: w=2.4u l=10u, MF2's length for its VGS.
-MS2B: w=4u l=4u. MB2D and MB2S (w=0.5u l=0.13u) cut both while BLANK is low.} 0 2600 0 0 0.25 0.25 {}
+MS2B: w=4u l=4u. MB2D and MB2S (w=0.5u l=0.13u) cut both while BLANK is low. XINVB gives BLANK_N for MB2D.} 0 2600 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 2760 0 0 {name=XINVB VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -40 2760 0 0 {name=l87 lab=BLANK}
+C {lab_pin.sym} 40 2760 0 1 {name=l88 lab=BLANK_N}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 2760 0 0 {name=MF2B l=10u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 2730 0 1 {name=l137 lab=G2BOOST}
 C {lab_pin.sym} 180 2760 0 0 {name=l138 lab=X2}
