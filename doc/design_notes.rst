@@ -932,15 +932,175 @@ Modes
 
 BLANK and PD were designed on the schematic of every cell (design runs with
 ``--schematic`` on commits 3a84c3b to f6a021c) before the new devices were drawn. The
-figures below are from those runs. The CI figures on the extracted core are in the README.
+figures below are from those runs unless they name their own. The CI figures on the
+extracted core are in the README.
 
 BLANK in the feedback network
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-While BLANK is high, SB1 (INN to OUT, w=2u l=0.13u, about 1.3 kohm at tt) and SB2 (MID to
-OUT, a quarter of SB1, as it carries a quarter of the burst current) close, with half-size
-dummies on INN and MID. MSX1 ties X1 to MID and MSX2M and MSX2O tie X2 to MID and OUT. The
-charge left on INN moves OUT by 1 mV for every 0.75 fC. The runs show under 0.4 fC.
+While BLANK is high, SB1 (INN to OUT) and SB2 (MID to OUT) close, MSX1 ties X1 to MID, and
+MSX2M and MSX2O tie X2 to MID and OUT. SB1 and SB2 are single NMOS devices with their gates
+on BLANK and their bulk on VSS. INN, MID and OUT rest near 0.45 V, so a gate at VDD turns
+them on at every corner, and in normal operation no gate or well on INN or MID sits at VDD.
+
+The first switches were complementary, with half-size dummies of both types on INN and MID
+that took back the release charge. The PMOS halves' n-wells and the NMOS dummies' gates
+(BLANK_N) rested at VDD on INN and MID and cost about 2 dB of PSRR (see PSRR). Fix: the PMOS
+halves and the four dummies were removed. The release step that they cancelled now reaches
+OUT, 1 mV for every 0.75 fC left on INN, so SB1 is sized between its on-resistance at
+ss_1v14_0c and its charge at ff_1v26_85c. At ss_1v14_0c the PMOS half added nothing to the
+on-resistance near 0.45 V (2891 against 2895 ohm with the NMOS half alone), but with OUT
+0.3 V above INN it doubled the current (49.3 against 25.5 uA). Both figures come from
+``benches/sb_on.sp`` below, run on a copy of the first switch's netlist. SB1 keeps the NMOS half's w=2u l=0.13u, and SB2 a quarter of
+that, since it carries the current of C1C and C1D, a quarter of the burst's.
+
+We tried three widths of SB1, with SB2 at a quarter, in copies of the feedback network's
+netlist and a copy of the overload bench's burst with code 10000 that also saves INN, MID
+and G2 (design runs, ``signoff sim`` on the working tree after commit d1c1a69, extracted
+core with the feedback network's schematic). OUT is given against its rest:
+
+.. list-table::
+   :header-rows: 1
+
+   * - SB1
+     - INN in the burst, ss_1v14_0c (mV)
+     - OUT 10 us after BLANK falls, ss_1v14_0c (mV)
+     - OUT 0.5 us after BLANK falls, ff_1v26_85c (mV)
+   * - w=1.5u
+     - -55 to +186
+     - 3.71
+     - 1.86
+   * - w=2u
+     - -37 to +100
+     - 1.16
+     - 2.47
+   * - w=3u
+     - -18 to +39
+     - 1.10
+     - 3.70
+   * - complementary, w=2u
+     - -35 to +62
+     - -0.16
+     - 0.09
+
+- At 1.5u OUT swung from 0.27 to 0.95 V in the burst at ss_1v14_0c, G2 was left 20 mV
+  above its rest when BLANK fell (6 mV below it at 2u), and OUT drifted to 3.7 mV off in
+  the next 10 us.
+- At 3u the charge gives 3.7 mV at ff_1v26_85c, too close to the 4 mV of
+  overload_blank_error.
+
+``benches/sb_on.sp`` holds orgel_feedback alone with BLANK high, INN and IN at 0.45 V, and
+reads SB1's on-resistance from a sweep of OUT and SB2's from a test current into MID. It
+also reads SB1's current with OUT 0.3 V above INN, the way that the loop drives it when the
+burst pulls INN down. It is not a CI bench. It runs through a configuration under build/
+that includes ``signoff/orgel_trim.toml`` and names the deck, as ``make crossings`` does
+(design runs on commit 7a703ae):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SB1 (ohm)
+     - SB1 at 0.3 V (uA)
+     - SB2 (ohm)
+   * - tt
+     - 1268
+     - 83.5
+     - 4924
+   * - ss_1v14_0c
+     - 2895
+     - 25.5
+     - 13017
+   * - ss_1v14_85c
+     - 2348
+     - 38.0
+     - 9908
+   * - ff_1v26_85c
+     - 794
+     - 185
+     - 2831
+
+At ss_1v14_0c SB1 carries less than the 38 uA of C1A and C1B with INN at its rest, so
+INN dips by up to 37 mV in the burst until the switch passes it. The rows of BLANK and the
+wake, before (design runs on commit d1c1a69) and after the change (design runs on commit
+7a703ae), both on the extracted core with the feedback network's schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_1v14_0c
+     - ss_1v14_85c
+     - ff_1v26_85c
+   * - overload_blank_error (mV), before
+     - 0.261
+     - 0.249
+     - 0.262
+     - 0.584
+   * - overload_blank_error (mV), after
+     - 2.289
+     - 1.933
+     - 1.661
+     - 2.513
+   * - wake_error (mV), before
+     - 0.300
+     - 0.565
+     - 0.569
+     - 0.559
+   * - wake_error (mV), after
+     - 2.320
+     - 2.258
+     - 2.085
+     - 2.076
+   * - phase_margin_blank (deg), before
+     - 62.24
+     - 68.90
+     - 66.54
+     - 60.61
+   * - phase_margin_blank (deg), after
+     - 62.24
+     - 68.95
+     - 66.51
+     - 60.47
+
+Both errors are now the release step, which the pseudo-resistor removes with R C2 over
+3 to 8 us, and both stay below 2.6 mV against their limits of 4 mV. The rows of normal
+operation barely moved in the same runs (worst corner, before and after):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Before
+     - After
+   * - pseudo_resistor_ig_r (mV)
+     - ff_1v26_85c
+     - 0.2282
+     - 0.2282
+   * - gain
+     - ss_1v14_85c
+     - -1.9866
+     - -1.9866
+   * - thd (dBc)
+     - ss_1v14_85c
+     - -67.09
+     - -67.11
+   * - phase_margin (deg)
+     - ff_1v26_85c
+     - 71.36
+     - 71.34
+   * - output_noise (uVrms)
+     - ff_1v26_85c
+     - 215.3
+     - 214.9
+   * - closed_loop_bw (MHz)
+     - ss_1v14_85c
+     - 29.95
+     - 30.02
+
+At tt the gain is -1.9871 and the THD -68.97 dBc before and -68.99 dBc after.
 
 - Loop in BLANK. With SB1 closed the feedback factor is 1 and OUT carries 5 to 6 pF. With
   the extra capacitor cut to 75 fF the loop crossed over at 51 MHz with 39 deg at tt and
@@ -997,14 +1157,81 @@ Wake
 PSRR
 ~~~~
 
-The stretch row psrr fell from 40.6 to 38.6 dB at tt (38.16 dB at ss_1v14_0c, make check
-on 0a7bd13). Design runs of the psrr bench at tt on the schematic, with devices deleted
-from the netlist of orgel_feedback, found the cause: 39.6 dB without the PMOS halves of
-SB1 and SB2 and their dummies, 40.7 dB without any mode device of the feedback network.
-The PMOS parts hang INN and MID on their VDD n-wells, and the NMOS dummies, whose gates sit
-on BLANK_N at VDD in normal operation, couple their channels to VDD. The row gates
-nothing and was missed before by 0.02 dB. We keep the complementary switches and their
-dummies for the release charge, and list the figure in ``signoff/pending``.
+The stretch row psrr fell from 40.6 to 38.6 dB at tt when BLANK's first switches were added
+(38.16 dB at ss_1v14_0c in make check on 0a7bd13, against 39.98 dB in make check on ca554e0
+before them). Design runs of the psrr bench at tt on the schematic, with devices deleted
+from the netlist of orgel_feedback, found the cause: 39.6 dB without the PMOS halves of SB1
+and SB2 and their dummies, 40.7 dB without any mode device of the feedback network. The
+PMOS halves hung INN and MID on their n-wells at VDD, and the NMOS dummies, whose gates sat
+on BLANK_N at VDD in normal operation, coupled their channels to VDD. Fix: SB1 and SB2 are single NMOS devices
+and the dummies are gone (see BLANK in the feedback network). On the extracted core with
+the feedback network's schematic (design runs on commits d1c1a69 and 7a703ae):
+
+.. list-table::
+   :header-rows: 1
+
+   * - psrr (dB)
+     - tt
+     - ss_1v14_0c
+     - ss_1v14_85c
+     - ff_1v26_85c
+   * - complementary switches
+     - 38.55
+     - 38.16
+     - 38.75
+     - 38.29
+   * - NMOS switches
+     - 40.57
+     - 39.94
+     - 40.67
+     - 40.46
+
+The row still misses at ss_1v14_0c by 0.07 dB, where it missed by 0.02 dB before BLANK was
+added. To find the next path, we put chosen devices on a second supply that carries no AC,
+in copies of the core's and the feedback network's schematic netlists and of the psrr
+bench (design runs with ``--schematic`` on the circuit of commit 7a703ae). The copy reads
+as the bench does with nothing moved (39.93 dB at ss_1v14_0c):
+
+.. list-table::
+   :header-rows: 1
+
+   * - On the quiet supply
+     - tt
+     - ss_1v14_0c
+     - ss_1v14_85c
+     - ff_1v26_85c
+   * - nothing
+     - 40.62
+     - 39.93
+     - 40.72
+     - 40.53
+   * - gate of MZ (orgel_comp)
+     - 41.26
+     - 40.25
+     - 41.09
+     - 41.52
+   * - every device of orgel_feedback
+     - 40.76
+     - 40.04
+     - 40.86
+     - 40.67
+   * - drains of the followers MF1 and MF2
+     - 40.71
+     - 40.00
+     - 40.81
+     - 40.63
+   * - MPD and MPS (the sections' sink bias)
+     - 40.67
+     - 39.98
+     - 40.77
+     - 40.58
+
+The next path is the nulling resistor MZ, whose gate is tied to VDD and whose channel
+joins OUT1 to the Miller capacitor. The gate inverters of BLANK_N (XINVB in orgel_comp and
+in orgel_feedback, with MB2D) move the row by under 0.01 dB. The bias, the stages and the
+DAC can't be judged this way, because their supply paths cancel one another (16.2 dB with
+stage 1 alone on the quiet supply at ss_1v14_0c). MZ belongs to the drawn core and sets
+the loop's zero, so it stays, and the row is listed in ``signoff/pending``.
 
 Drawn mode devices
 ~~~~~~~~~~~~~~~~~~
