@@ -994,7 +994,7 @@ reads SB1's on-resistance from a sweep of OUT and SB2's from a test current into
 also reads SB1's current with OUT 0.3 V above INN, the way that the loop drives it when the
 burst pulls INN down. It is not a CI bench. It runs through a configuration under build/
 that includes ``signoff/orgel_trim.toml`` and names the deck, as ``make crossings`` does
-(design runs on commit 7a703ae):
+(design runs on commit 96533d7):
 
 .. list-table::
    :header-rows: 1
@@ -1023,7 +1023,7 @@ that includes ``signoff/orgel_trim.toml`` and names the deck, as ``make crossing
 At ss_1v14_0c SB1 carries less than the 38 uA of C1A and C1B with INN at its rest, so
 INN dips by up to 37 mV in the burst until the switch passes it. The rows of BLANK and the
 wake, before (design runs on commit d1c1a69) and after the change (design runs on commit
-7a703ae), both on the extracted core with the feedback network's schematic:
+96533d7), both on the extracted core with the feedback network's schematic:
 
 .. list-table::
    :header-rows: 1
@@ -1165,7 +1165,7 @@ and SB2 and their dummies, 40.7 dB without any mode device of the feedback netwo
 PMOS halves hung INN and MID on their n-wells at VDD, and the NMOS dummies, whose gates sat
 on BLANK_N at VDD in normal operation, coupled their channels to VDD. Fix: SB1 and SB2 are single NMOS devices
 and the dummies are gone (see BLANK in the feedback network). On the extracted core with
-the feedback network's schematic (design runs on commits d1c1a69 and 7a703ae):
+the feedback network's schematic (design runs on commits d1c1a69 and 96533d7):
 
 .. list-table::
    :header-rows: 1
@@ -1189,7 +1189,7 @@ the feedback network's schematic (design runs on commits d1c1a69 and 7a703ae):
 The row still misses at ss_1v14_0c by 0.07 dB, where it missed by 0.02 dB before BLANK was
 added. To find the next path, we put chosen devices on a second supply that carries no AC,
 in copies of the core's and the feedback network's schematic netlists and of the psrr
-bench (design runs with ``--schematic`` on the circuit of commit 7a703ae). The copy reads
+bench (design runs with ``--schematic`` on the circuit of commit 96533d7). The copy reads
 as the bench does with nothing moved (39.93 dB at ss_1v14_0c):
 
 .. list-table::
