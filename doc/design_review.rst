@@ -6,8 +6,11 @@ concrete cases through the plan by hand and reported only faults they could show
 second reading of the plan and the specification added three cases (S1 to S3). A later
 review of the plan's later phases added R6 to R8 and m12 to m16, and one of the modes
 (BLANK and PD), the model of the loop and the drawn feedback network added R9 to R13 and
-m17 to m19. m20 came from a run of the register's RTL during that review. Nothing was
-simulated in any review. The table keeps each finding, the fix that the design
+m17 to m19. m20 came from a run of the register's RTL during that review. A review of
+the fully differential version added R14 to R17 and m21 to m24, and m25 and m26 came
+from runs of the built single-ended macro at the same review. All of them but m25 stay
+open until the differential version and its model are built. Nothing was simulated in
+any review. The table keeps each finding, the fix that the design
 carries and the test or run that covers it. Where a run is named, it is a bench of
 ``signoff/orgel_trim.toml`` and its result is in the README's table.
 
@@ -265,3 +268,74 @@ carries and the test or run that covers it. Where a run is named, it is a bench 
      - logic bench (a load with nothing shifted after the power-up reset and after a later
        reset, row logic_failures); test logic-icarus-6 in ``tests/logic.test`` with a
        planted register whose shift register resets to 00000
+   * - m25
+     - BLANK's complementary switches cost the supply rejection. The PMOS halves of SB1
+       and SB2 and the half-size dummies rest with their n-wells and gates (BLANK_N) at
+       VDD on INN and MID, and psrr fell from 39.98 to 38.16 dB at ss_1v14_0c.
+     - minor
+     - SB1 and SB2 are NMOS switches alone, with no dummies, so nothing on INN or MID has
+       a gate or a well at VDD in normal operation. Their release step is held by
+       overload_blank_error and wake_error.
+     - stretch row psrr (psrr bench) at every corner, which still misses 40 dB at
+       ss_1v14_0c (``signoff/pending``), and rows overload_blank_error (overload) and
+       wake_error (wake) for the release step
+   * - R14
+     - The differential common-mode loop has a second stable state with both outputs and
+       both amplifier inputs near VDD, which a power-up bench from zero charge cannot see.
+     - serious
+     - An anti-latch branch in orgel_fd_cmfb that passes nothing in normal operation.
+     - not covered yet: the differential version is not built
+   * - R15
+     - Two feedback networks at the single-ended R give 230 to 246 uVrms of output noise
+       against 250 uVrms, before the drawn INA and INB wiring.
+     - serious
+     - R about three times higher in the differential networks, where Ig R is common
+       mode. The budget is 230 uVrms.
+     - not covered yet: the differential version is not built
+   * - R16
+     - The reused second stage passes 224 uA a side, so the differential supply current
+       reaches 0.58 to 0.60 mA against 0.6 mA.
+     - serious
+     - orgel_fd_stage2 with 12 of the 14 load units, and the phase margin shown again.
+       The supply budget is 0.55 mA.
+     - not covered yet: the differential version is not built
+   * - R17
+     - A second configuration of the single-ended kind does not fit in CI's time on a
+       2-core machine.
+     - serious
+     - The differential configuration reruns no bench of a shared cell and combines its
+       figures into one transient and one AC deck a corner, and takes at most half the
+       user time of the single-ended one.
+     - not covered yet: the differential version is not built
+   * - m21
+     - The trim procedure refuses a target of 0 V with a lower bound of 0 V, and rejects
+       the negative readings of OUTP - OUTM.
+     - minor
+     - The differential bench passes -1.26 and 1.26 V as bounds, and the procedure's tests
+       feed negative readings, a tie across zero and a garbled reading.
+     - not covered yet: the differential version is not built
+   * - m22
+     - A common-mode transconductance of 0.3 gm1 with two extra poles at four times the
+       crossover leaves 48 to 53 deg against 60 deg.
+     - minor
+     - 0.15 gm1, with the extra poles at eight times the crossover.
+     - not covered yet: the differential version is not built
+   * - m23
+     - A 10 mV row on the output common mode contradicts the CMFB's range, since the DAC's
+       common current alone moves about 15% from 27 to 85 C.
+     - minor
+     - The fixed parts' bias tracks the tail and the DAC's common current, and the row is
+       20 mV.
+     - not covered yet: the differential version is not built
+   * - m24
+     - PSRR and CMRR on a symmetric netlist read numerical noise.
+     - minor
+     - Both are measured over the 20 mismatch seeds at tt and the worst is printed.
+     - not covered yet: the differential version is not built
+   * - m26
+     - The model is 2.0 to 4.1 dB optimistic on THD at 5 MHz and 0.4 Vpp, while it holds
+       at 1 and 3 MHz.
+     - minor
+     - The model's agreement is held at 5 MHz too when it is rebuilt for the differential
+       version.
+     - not covered yet: the model is not rebuilt
