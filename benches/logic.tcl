@@ -110,12 +110,23 @@ file mkdir $folder
 set note [open [file join $folder logic.log] w]
 
 # OFFSETS ON TRANSISTORS
+# The three upper bits move by alter, and a DC sweep of VT1 and VT0 reads the four codes
+# under each setting. Only the first point of a sweep needs a full operating point.
 set sweep {{set numdgt=10}}
-for {set code 0} {$code < 32} {incr code} {
-    foreach source {vt4 vt3 vt2 vt1 vt0} bit [split [format %05b $code] ""] {
+for {set upper 0} {$upper < 8} {incr upper} {
+    foreach source {vt4 vt3 vt2} bit [split [format %03b $upper] ""] {
         lappend sweep "alter $source dc=[expr {$bit ? $vdd : 0}]"
     }
-    lappend sweep op "let out_code_$code = v(out)" "print out_code_$code" {destroy all}
+    lappend sweep "dc vt0 0 $vdd $vdd vt1 0 $vdd $vdd" \
+        "if length(v(out)) <> 4" \
+        {  echo "Error: the sweep of VT1 and VT0 gave other than four codes"} \
+        {  quit 1} \
+        end
+    for {set slot 0} {$slot < 4} {incr slot} {
+        set code [expr {4 * $upper + $slot}]
+        lappend sweep "let out_code_$code = v(out)\[$slot\]" "print out_code_$code"
+    }
+    lappend sweep {destroy all}
 }
 set template [open [file join $root benches logic_deck.sp]]
 set deck [string map [list \

@@ -37,7 +37,8 @@ vt1 t1s 0 dc 0
 vt0 t0s 0 dc 0
 
 * CODE SWEEP
-* The bits move by alter and the circuit is never reset, so every code is read on one die.
+* The bits move by alter and DC sweeps, and the circuit is never reset, so every code is
+* read on one die.
 .control
 save v(out)
 @SWEEP@

@@ -9,7 +9,7 @@ proc ::logic::Finite {value} {
 }
 
 # OFFSET TABLE
-# The deck prints "out_code_N = VOLTS" after the operating point of code N. Every code must
+# The deck prints "out_code_N = VOLTS" for code N after its DC sweep. Every code must
 # appear exactly once as a finite level inside the supply, and any other line that starts
 # with "out_code" is garbled. Returns the 32 offsets from vref, code 0 first.
 proc ::logic::offsets {text vref vdd} {
