@@ -26,8 +26,10 @@ let window_from = blank_fall + 0.5e-6
 let window_to = blank_fall + 20e-6
 let free_at = burst_end + 5e-6
 let run_end = window_to + 0.1e-6
+let free_end = free_at + 0.1e-6
 let held_at = blank_fall - 0.1e-6
 set run_end = "$&run_end"
+set free_end = "$&free_end"
 
 * CODE 10000 WITH BLANK
 * A failed meas keeps its old value, so each result starts where it fails the row.
@@ -66,9 +68,10 @@ set error0 = "$&window_error_mv"
 destroy $curplot
 
 * CODE 10000 WITHOUT BLANK
+* OUT is read 5 us after the burst, so this run ends there.
 alter vt4 dc = $&supply
 alter @vblank[pwl] = [ 0 0 1 0 ]
-tran 5n $run_end 0 5n
+tran 5n $free_end 0 5n
 let rest_free = 1e3
 let out_free = -1e3
 let blank_free_peak = 1e3
