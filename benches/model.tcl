@@ -22,6 +22,8 @@ set highFrames  2
 set toneTrend   3
 set restShift   0.15      ;# V, IN's DC level above the reference for the rest check
 set sampleStep  0.5e-9    ;# s, the tones' sample grid
+set toneStep    2e-9      ;# s, largest step of the transistor tones at 1 MHz
+set highStep    1e-9      ;# s, and at 3 MHz
 set timestep    0.1e-9    ;# s, the model's step
 set noiseLow    100e3
 set noiseHigh   20e6
@@ -194,13 +196,31 @@ proc Harmonics {name samples tone frames} {
     return [list $output $input]
 }
 
-proc Tone {name peak tone stop frames} {
-    global folder
-    set samples [file join $folder $name.txt]
-    file delete $samples
-    Spice $name model_tone.sp [list @AMPLITUDE@ $peak @FREQUENCY@ $tone @STOP@ $stop \
-        @SAMPLES@ $samples] {tone_done}
-    return [Harmonics $name $samples $tone $frames]
+# The tones run one after another in one ngspice process, so the netlist is read once.
+# Each takes a label, peak, frequency, stop time, frames and largest step, and its
+# harmonics come back under its label.
+proc Tones {name tones} {
+    global folder sampleStep
+    set lines {}
+    set needed {}
+    foreach {label peak tone stop frames step} $tones {
+        set samples [file join $folder $label.txt]
+        file delete $samples
+        lappend lines \
+            [format {alter @vin[sin] = [ 0.45 %s %s 0 0 0 ]} $peak $tone] \
+            "tran $sampleStep $stop 0 $step" \
+            "linearize v(in) v(out)" \
+            "wrdata $samples v(in) v(out)" \
+            "echo \"${label}_done = 1\"" \
+            "destroy all"
+        lappend needed ${label}_done
+    }
+    Spice $name model_tone.sp [list @TONES@ [join $lines \n]] $needed
+    set result {}
+    foreach {label peak tone stop frames step} $tones {
+        dict set result $label [Harmonics $label [file join $folder $label.txt] $tone $frames]
+    }
+    return $result
 }
 
 # MODEL RUNS
@@ -368,13 +388,17 @@ set blankShift [dict get $blank blank_shift]
 set releaseStep [expr {[dict get $blank release_left] * exp($releaseAt / ($r * $c2))}]
 
 # TONES ON TRANSISTORS
-lassign [Tone fit $fitPeak $frequency $toneStop $toneFrames] fitOutput fitInput
+set tones [Tones tones [list \
+    fit $fitPeak $frequency $toneStop $toneFrames $toneStep \
+    compare $comparePeak $frequency $toneStop $toneFrames $toneStep \
+    high $comparePeak $highTone $highStop $highFrames $highStep]]
+lassign [dict get $tones fit] fitOutput fitInput
+lassign [dict get $tones compare] benchOutput benchInput
+lassign [dict get $tones high] benchHighOutput benchHighInput
 Measured "fit tone" {
     lassign [::waveform::polynomial $fitOutput] closedA2 closedA3
     set fitVpp [expr {2.0 * [lindex [dict get $fitOutput amplitude] 1]}]
 }
-lassign [Tone compare $comparePeak $frequency $toneStop $toneFrames] benchOutput benchInput
-lassign [Tone high $comparePeak $highTone $highStop $highFrames] benchHighOutput benchHighInput
 Measured "compare tones" {
     set benchThd [::waveform::thd_db $benchOutput]
     set benchGain [::waveform::gain $benchOutput $benchInput]

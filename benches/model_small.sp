@@ -38,31 +38,38 @@ noise v(out) VIN dec 40 100k 20meg 1
 print onoise_total
 
 * OFFSET AGAINST CODE
-* The bits move by alter and the circuit is never reset, so that every code is read on one die.
-op
-let supply = v(vdd)
+* The upper three bits move by alter and a DC sweep of VT1 and VT0 reads four codes under
+* each setting. The circuit is never reset, so that every code is read on one die, and only
+* the first point of a sweep needs a full operating point.
+let supply = @vdd[dc]
 set high = "$&supply"
-let vref_source = v(vrefs)
+let vref_source = @vrefs[dc]
 print vref_source
-destroy $curplot
-set code = 0
-while $code < 32
-  let level4 = floor($code / 16) * $high
-  let level3 = (floor($code / 8) - 2 * floor($code / 16)) * $high
-  let level2 = (floor($code / 4) - 2 * floor($code / 8)) * $high
-  let level1 = (floor($code / 2) - 2 * floor($code / 4)) * $high
-  let level0 = ($code - 2 * floor($code / 2)) * $high
+set upper = 0
+while $upper < 8
+  let level4 = floor($upper / 4) * $high
+  let level3 = (floor($upper / 2) - 2 * floor($upper / 4)) * $high
+  let level2 = ($upper - 2 * floor($upper / 2)) * $high
   alter vt4 dc = $&level4
   alter vt3 dc = $&level3
   alter vt2 dc = $&level2
-  alter vt1 dc = $&level1
-  alter vt0 dc = $&level0
-  op
-  let rest_$code = v(out)
-  print rest_$code
+  dc vt0 0 $high $high vt1 0 $high $high
+  if length(v(out)) <> 4
+    echo "Error: the sweep of VT1 and VT0 gave other than four codes"
+    quit 1
+  end
+  set slot = 0
+  while $slot < 4
+    let index = 4 * $upper + $slot
+    set code = "$&index"
+    let rest_$code = v(out)[$slot]
+    print rest_$code
+    let following = $slot + 1
+    set slot = "$&following"
+  end
   destroy $curplot
-  let next = $code + 1
-  set code = "$&next"
+  let next = $upper + 1
+  set upper = "$&next"
 end
 .endc
 .end
