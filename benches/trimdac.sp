@@ -8,37 +8,42 @@ VIN vins 0 dc 0.45
 RS vins in 500
 
 .control
-save v(xdut.inn) v(vref) v(vdd)
-op
-let supply = v(vdd)
+save v(xdut.inn) v(vref)
+let supply = @vdd[dc]
 set high = "$&supply"
-destroy $curplot
 
 * CODE SWEEP
-* The bits move by alter and the circuit is never reset, because all codes must be read on one die.
-* A code whose operating point fails keeps 1 kV, which the range check of the measure refuses.
+* The upper three bits move by alter and a DC sweep of VT1 and VT0 reads four codes under
+* each setting. The circuit is never reset, because all codes must be read on one die, and
+* only the first point of a sweep needs a full operating point. A code that no sweep
+* reaches keeps 1 kV, which the range check of the measure refuses.
 setplot const
 let vos = vector(32) * 0 + 1e3
-set code = 0
-while $code < 32
-  let level4 = floor($code / 16) * $high
-  let level3 = (floor($code / 8) - 2 * floor($code / 16)) * $high
-  let level2 = (floor($code / 4) - 2 * floor($code / 8)) * $high
-  let level1 = (floor($code / 2) - 2 * floor($code / 4)) * $high
-  let level0 = ($code - 2 * floor($code / 2)) * $high
+set upper = 0
+while $upper < 8
+  let level4 = floor($upper / 4) * $high
+  let level3 = (floor($upper / 2) - 2 * floor($upper / 4)) * $high
+  let level2 = ($upper - 2 * floor($upper / 2)) * $high
   alter vt4 dc = $&level4
   alter vt3 dc = $&level3
   alter vt2 dc = $&level2
-  alter vt1 dc = $&level1
-  alter vt0 dc = $&level0
-  op
+  dc vt0 0 $high $high vt1 0 $high $high
   let reading = v(xdut.inn) - v(vref)
   set result = $curplot
   setplot const
-  let vos[$code] = {$result}.reading
+  let sweep_points = length({$result}.reading)
+  if sweep_points <> 4
+    echo "Error: the sweep of VT1 and VT0 gave other than four codes"
+    quit 1
+  end
+  let first = 4 * $upper
+  let vos[first] = {$result}.reading[0]
+  let vos[first + 1] = {$result}.reading[1]
+  let vos[first + 2] = {$result}.reading[2]
+  let vos[first + 3] = {$result}.reading[3]
   destroy $result
-  let next = $code + 1
-  set code = "$&next"
+  let next = $upper + 1
+  set upper = "$&next"
 end
 
 * offset against code for the datasheet's plot, in the run folder
