@@ -10,7 +10,7 @@ RS vins in 500
 
 .control
 save v(out)
-tran 0.1n 500n 0 0.1n
+tran 0.1n 500n 0 0.2n
 let edge_fall = 300e-9
 let edge_rise = 400e-9
 .endc
