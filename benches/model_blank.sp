@@ -15,7 +15,7 @@ RS vins in 500
 
 .control
 save v(out)
-tran 0.5n @STOP@ 0 1n
+tran 0.5n @STOP@ 0 2n
 meas tran rest avg v(out) from=@REST_FROM@ to=@REST_TO@
 meas tran blanked avg v(out) from=@HELD_FROM@ to=@HELD_TO@
 meas tran released find v(out) at=@READ_AT@
