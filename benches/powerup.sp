@@ -25,7 +25,7 @@ let out_op = v(out)
 let unit_op = i(vprobe)
 set out_dc = "$&out_op"
 set unit_dc = "$&unit_op"
-tran 20n 250u 0 50n
+tran 20n 250u 0 100n
 let out_settled = $out_dc
 let unit_settled = $unit_dc
 
