@@ -33,7 +33,7 @@ set free_end = "$&free_end"
 
 * CODE 10000 WITH BLANK
 * A failed meas keeps its old value, so each result starts where it fails the row.
-tran 5n $run_end 0 5n
+tran 10n $run_end 0 10n
 let rest_code16 = 1e3
 let blank_held16 = 0
 meas tran rest_code16 find v(out) at=$&rest_at
@@ -51,7 +51,7 @@ destroy $curplot
 
 * CODE 00000 WITH BLANK
 alter vt4 dc = 0
-tran 5n $run_end 0 5n
+tran 10n $run_end 0 10n
 let rest_code0 = 1e3
 let blank_held0 = 0
 meas tran rest_code0 find v(out) at=$&rest_at
@@ -68,7 +68,8 @@ set error0 = "$&window_error_mv"
 destroy $curplot
 
 * CODE 10000 WITHOUT BLANK
-* OUT is read 5 us after the burst, so this run ends there.
+* OUT is read 5 us after the burst, so this run ends there. It keeps a 5 ns step, because
+* at 10 ns its reading moved by 0.2 mV.
 alter vt4 dc = $&supply
 alter @vblank[pwl] = [ 0 0 1 0 ]
 tran 5n $free_end 0 5n
