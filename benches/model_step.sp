@@ -15,7 +15,7 @@ RS vins in 500
 
 .control
 save v(out) v(in)
-tran 0.1n @STOP@ 0 0.1n
+tran 0.1n @STOP@ 0 0.15n
 let edge_fall = @FALL@
 let edge_rise = @RISE@
 .endc
