@@ -29,7 +29,7 @@ alter iib dc = 0
 save v(out) i(vdd) i(vibias) v(xdut.xcore.nbias) v(pline_copy)
 
 * The PD interval is quiet, so the step may grow to 0.2 us there.
-tran 10n 131u 0 0.2u
+tran 10n 131u 0 0.5u
 
 let rest_from = pd_rise - 2e-6
 let supply_from = pd_fall - 10e-6
