@@ -4,6 +4,10 @@ orgel_trim trim bench, one process of the search or the verification
 @LEVELS@
 .include "@STDCELLS@"
 
+* Plain Newton from the initial guess never finds these operating points, so every
+* reading goes straight to gmin stepping.
+.option noopiter
+
 * SUPPLY AND BIAS
 vdd vdd 0 dc {vdd}
 iib vdd ibias dc 10u

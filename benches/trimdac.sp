@@ -7,6 +7,10 @@ XDUT vdd 0 ibias vref in out t4 t3 t2 t1 t0 blank pd orgel_trim
 VIN vins 0 dc 0.45
 RS vins in 500
 
+* Plain Newton from the initial guess never finds these operating points, so each sweep
+* goes straight to gmin stepping.
+.option noopiter
+
 .control
 save v(xdut.inn) v(vref)
 let supply = @vdd[dc]
