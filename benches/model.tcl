@@ -22,7 +22,7 @@ set highFrames  2
 set toneTrend   3
 set restShift   0.15      ;# V, IN's DC level above the reference for the rest check
 set sampleStep  0.5e-9    ;# s, the tones' sample grid
-set toneStep    2e-9      ;# s, largest step of the transistor tones at 1 MHz
+set toneStep    3e-9      ;# s, largest step of the transistor tones at 1 MHz
 set highStep    1e-9      ;# s, and at 3 MHz
 set timestep    0.1e-9    ;# s, the model's step
 set noiseLow    100e3
