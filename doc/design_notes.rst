@@ -396,8 +396,8 @@ Logic bench
 The ``logic`` bench runs the trim register (orgel_trim_ctrl) in Icarus with its CODE
 driving the real-number model (orgel_trim_model). The logic has no analog corner, so the
 bench names its own, tt at 1.2 V and 27 C, and makes the one transistor run that the model
-needs: OUT at rest for each of the 32 codes, one operating point a code on one die, with
-the bits moved by alter. It refuses any other corner.
+needs: OUT at rest for each of the 32 codes on one die, from DC sweeps of the two low bits
+with the upper three moved by alter. It refuses any other corner.
 
 signoff gives a ``no_corners`` command with a cell list what it gives any command bench:
 ``$SIGNOFF_HEADER`` with the tt models, ``.temp 27`` and ``vdd=1.2``, ``$SIGNOFF_NETLIST``
@@ -537,8 +537,8 @@ plain decks (``benches/sources.inc``). It runs one ngspice at a time:
   INN held on the reference, as the current into INN from IN and from OUT. IPR takes one
   2.5 uA unit, as in the feedback bench.
 - vref, the offsets and the noise come from ``model_small.sp``: offset_0 to offset_31 are
-  OUT minus vref at each code, from operating points with the bits moved by alter and no
-  reset, so that every code is read on one die.
+  OUT minus vref at each code, from DC sweeps of the two low bits with the upper three
+  moved by alter and no reset, so that every code is read on one die.
 - r comes from the closed-loop ac run from IN in the same deck, swept from 10 Hz: the
   -3 dB point below 1 MHz is the network's corner f, and r = 1 / (2 pi f c2). MID's
   capacitors shape the transistors' corner too, so r (11.2 Mohm at tt) is not the
@@ -1271,6 +1271,281 @@ Benches and model
   deck to 10 nV. With the mode buffers in the deck the two differed by 16 nV, because the
   bench sets the supply by alter before its first reading and the test's reader did not.
   The test's reader now starts as the bench's does, and the two agree again.
+
+CI cost
+-------
+
+``make check`` runs every bench at each corner of its rows, twenty mismatch samples where
+a row asks for them, and the benches of the planted faults once more. We cut the cost of a
+run without touching a row, limit, corner, sample or fault. Every figure below is from
+design runs on the extracted core (``signoff sim -j 1 signoff/orgel_trim.toml BENCH
+--corner C --samples 0``, one folder a run), on the working tree at commit d1c1a69
+(before) and after each change (after). A change was kept only where no figure at
+ss_1v14_85c or ff_1v26_85c moved by more than 0.5% of its row's limit.
+
+Larger steps
+~~~~~~~~~~~~
+
+Several benches ran at a largest time step well below what their figures need.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, largest step
+     - Figure
+     - ss_1v14_85c before, after
+     - ff_1v26_85c before, after
+   * - tone, 0.5 ns to 1 ns
+     - thd_dbc
+     - -67.0912, -67.0903 dBc
+     - -67.5356, -67.5349 dBc
+   * -
+     - gain
+     - -1.986558, -1.986559
+     - -1.996129, -1.996134
+   * -
+     - dc_shift_mv
+     - 0.0801, 0.0838 mV
+     - 0.0026, 0.0055 mV
+   * -
+     - dc_settle_mv
+     - -0.2421, -0.2455 mV
+     - -0.4699, -0.4741 mV
+   * - step, 0.1 ns to 0.2 ns
+     - sr_rise_vus
+     - 32.528, 32.528 V/us
+     - 41.536, 41.539 V/us
+   * -
+     - sr_fall_vus
+     - 34.683, 34.687 V/us
+     - 48.050, 48.057 V/us
+   * - powerup, 50 ns to 100 ns
+     - out_settle_us
+     - 51.536, 51.533 us
+     - 23.934, 23.934 us
+   * -
+     - unit_ratio
+     - 0.9999979, 0.9999979
+     - 0.9999990, 0.9999990
+   * - overload, 5 ns to 10 ns in the two BLANK runs
+     - blank_error_mv
+     - 0.26196, 0.26303 mV
+     - 0.58389, 0.58348 mV
+   * - wake, 0.2 us to 0.5 us
+     - wake_error_mv
+     - 0.5691, 0.5737 mV
+     - 0.5588, 0.5658 mV
+   * -
+     - pd_supply_ua
+     - 0.014458, 0.014457 uA
+     - 0.25778, 0.25778 uA
+   * - register, 2 ns to 5 ns between edges
+     - code_error_steps
+     - 0.0253, 0.0253
+     - 0.0349, 0.0349
+   * -
+     - shift_move_steps
+     - 0.0079, 0.0079
+     - 0.0193, 0.0193
+   * -
+     - reset_error_steps
+     - 0.0201, 0.0201
+     - 0.0402, 0.0402
+   * -
+     - reload_error_steps
+     - 0.0153, 0.0153
+     - 0.0203, 0.0203
+
+The register's run is mostly the steps of a few tens of picoseconds that the flip-flops
+take at each tester edge, so a 20 ns step gave the same figures (code_error_steps 0.0254 at
+ss_1v14_85c) but saved no time, and 5 ns is kept.
+
+The overload bench's run without BLANK now ends 0.1 us after it reads OUT, 5 us after the
+burst, instead of running on to the end of the other runs' 20 us window. It keeps its 5 ns
+step, and free_error_mv is unchanged (84.1349 and 213.8984 mV).
+
+Model bench
+~~~~~~~~~~~
+
+- The three tones on transistors (0.2 Vpp and 0.4 Vpp at 1 MHz, 0.4 Vpp at 3 MHz) run in
+  one ngspice process, each set by alter of the input source, so the netlist is read once.
+  The samples stay on the 0.5 ns grid. The largest step is 3 ns at 1 MHz and 1 ns at
+  3 MHz instead of 0.5 ns.
+- The 32 offsets come from eight DC sweeps of VT1 and VT0, one for each setting of the upper
+  three bits, instead of 32 operating points. Only the first point of a sweep is a full
+  operating point, and the others start from the point before.
+- The BLANK run takes a 2 ns largest step instead of 1 ns, and the step run 0.15 ns
+  instead of 0.1 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_1v14_85c before, after
+     - ff_1v26_85c before, after
+   * - thd_error_db
+     - -0.9105, -0.9081 dB
+     - -0.3906, -0.3928 dB
+   * - thd_error_3mhz_db
+     - -1.5528, -1.5482 dB
+     - -0.2548, -0.2585 dB
+   * - gain
+     - -1.99017, -1.99017
+     - -2.00324, -2.00324
+   * - rest_dc_mv
+     - 0, 0 mV
+     - 0, 0 mV
+   * - step_small_error_pct
+     - 3.349, 3.337 %
+     - 2.014, 1.993 %
+   * - a2
+     - 0.044783, 0.044828 1/V
+     - 0.049377, 0.049438 1/V
+   * - a3
+     - -0.050340, -0.050499 1/V^2
+     - 0.21592, 0.21544 1/V^2
+   * - slew_rise, slew_fall
+     - 50.894, 63.137 and 50.893, 63.139 V/us
+     - 58.359, 89.764 and 58.363, 89.795 V/us
+   * - release_step
+     - -0.0322, -0.0324 mV
+     - 0.1038, 0.1039 mV
+
+The other fitted parameters (c1, c2, cin, r, a0, p1, p2, noise density, swing, blank
+shift) are unchanged. The offsets in the parameter file moved by 2.57 uV at most (code 31,
+ss_1v14_85c) and by 0.1 uV at ff_1v26_85c. OUT at rest hangs on the pseudo-resistors, so
+ngspice finds its operating point only to about that level, and no row reads the offsets.
+
+Code tables
+~~~~~~~~~~~
+
+The trimdac and logic benches read their 32 codes by the same DC sweeps. The trimdac bench
+gives the same offsets within 3.8 nV at both corners (vos_min_mv -12.0946, step_max_mv
+0.79284 and vos_span_mv 24.3806 at ss_1v14_85c, before and after) and within 8.4 nV on all
+20 mismatch samples at tt (trim_span_mismatch 22.97998 mV and trim_step_mismatch
+0.868577 mV at worst, before and after). The logic bench's offsets at tt moved by 0.2 uV
+at most, and failures (0), checks (218) and reset_unknown_bits (0) are unchanged.
+
+Every operating point of the trim and trimdac benches failed its first plain Newton run
+and went on to gmin stepping, so both decks now set ``noopiter``. On the trim bench this
+cut 9% to 15% in three runs made side by side with the old deck. vos_untrimmed_mv moved by
+24 nV and 10 nV at the two corners, and the kept code stayed 10000 and 10001.
+
+Cost
+~~~~
+
+User and system seconds of one run at ss_1v14_85c (logic at tt), before and after, from
+runs made in pairs at the same time on one machine. Benches that were not changed keep
+one figure. CI runs each bench at its rows' corners, the trim and trimdac rows' 20 samples
+(the trim rows at 0 and 85 C), and each fault's row once more (c1_one_unit_short the model
+bench at four corners, g2_boost_phase the wake bench at four, c2_two_units the tone bench
+and sload_shifts the logic bench at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before (s)
+     - After (s)
+     - Runs in CI
+   * - model
+     - 221.2
+     - 98.1
+     - 8
+   * - tone
+     - 205.9
+     - 103.5
+     - 5
+   * - register
+     - 194.0
+     - 164.9
+     - 4
+   * - trimdac
+     - 39.3
+     - 12.9
+     - 24
+   * - trim
+     - 15.7
+     - 14.4
+     - 40
+   * - overload
+     - 64.4
+     - 41.7
+     - 4
+   * - logic
+     - 47.9
+     - 26.2
+     - 2
+   * - flow
+     - 49.4
+     - 49.4
+     - 1
+   * - step
+     - 20.1
+     - 11.5
+     - 4
+   * - powerup
+     - 19.3
+     - 12.3
+     - 4
+   * - supply
+     - 11.8
+     - 11.8
+     - 1
+   * - wake
+     - 7.9
+     - 7.0
+     - 8
+   * - loop_blank
+     - 4.8
+     - 4.8
+     - 4
+   * - loop
+     - 4.5
+     - 4.5
+     - 4
+   * - noise, ac, psrr
+     - 4.2, 4.1, 4.1
+     - unchanged
+     - 4 each
+   * - feedback
+     - 1.6
+     - 1.6
+     - 5
+   * - core (orgel_core)
+     - 3.5
+     - 3.5
+     - 4
+
+Weighted by the runs at these costs, the total falls from 5891 s to 3390 s, 58% of what
+it was, which misses the aim of half. Most of the rest is the register's edges, the trim
+bench's operating points and the tone's 1 ns step, and none of them held its figures at a
+lower cost. The trimdac bench's 20 samples at tt took 841 s before and 347 s after, in two
+runs that were not made side by side.
+
+Failures met
+~~~~~~~~~~~~
+
+- Tone at 2 ns. THD and gain held (0.004 dB, 2e-6), but dc_settle_mv moved by 20 uV
+  (-0.2421 to -0.2617 mV at ss_1v14_85c, -0.4699 to -0.4904 mV at ff_1v26_85c), 2% of its
+  limit, and the move grew about as the square of the step. Fix: 1 ns, which moves it by
+  3 to 4 uV.
+- Model tones at 2 ns for all three. thd_error_3mhz_db moved by 0.017 dB at ss_1v14_85c and
+  0.022 dB at ff_1v26_85c, over the 0.015 dB that is 0.5% of its limit. Fix: 1 ns for the
+  3 MHz tone, whose own THD then moved by 0.005 dB.
+- Model step run at 0.2 ns. step_small_error_pct moved from 2.014 to 1.964 at
+  ff_1v26_85c, 0.5% of its limit. Fix: 0.15 ns.
+- Overload run without BLANK at 10 ns. free_error_mv moved from 84.135 to 83.931 mV at
+  ss_1v14_85c. Fix: that run keeps 5 ns.
+- The first trimdac sweep checked its length with ``if length({$result}.reading) <> 4``.
+  The ``if`` of ngspice does not expand a plot named in braces, so it warned that the vector
+  was missing and took the condition as false, and signoff voided the run on the warning.
+  Fix: the length goes into a vector first.
+- Source stepping alone (``gminsteps=0``) made a trim reading in a third of the time, but
+  the re-read of code 10000 moved by 92 uV, so the bench failed. It was dropped.
+- User seconds of an unchanged deck varied by up to a third with the load on the machine
+  (the model bench's step run took 43.7 s and 57.7 s in two runs of the same deck), so the
+  table above compares runs made side by side.
 
 Datasheet curves
 ----------------
