@@ -1339,9 +1339,9 @@ Several benches ran at a largest time step well below what their figures need.
      - pd_supply_ua
      - 0.014458, 0.014457 uA
      - 0.25778, 0.25778 uA
-   * - register, 2 ns to 5 ns between edges
+   * - register, 2 ns to 20 ns between edges
      - code_error_steps
-     - 0.0253, 0.0253
+     - 0.0253, 0.0254
      - 0.0349, 0.0349
    * -
      - shift_move_steps
@@ -1357,8 +1357,10 @@ Several benches ran at a largest time step well below what their figures need.
      - 0.0203, 0.0203
 
 The register's run is mostly the steps of a few tens of picoseconds that the flip-flops
-take at each tester edge, so a 20 ns step gave the same figures (code_error_steps 0.0254 at
-ss_1v14_85c) but saved no time, and 5 ns is kept.
+take at each tester edge, so the longer step between edges saves less there than
+elsewhere. Its readings moved by 0.3 uV at most. A 20 ns step saved 9% against 5 ns in
+two runs side by side, and the single runs before had hidden that in the spread between
+runs.
 
 The overload bench's run without BLANK now ends 0.1 us after it reads OUT, 5 us after the
 burst, instead of running on to the end of the other runs' 20 us window. It keeps its 5 ns
@@ -1457,8 +1459,8 @@ and sload_shifts the logic bench at tt).
      - 103.5
      - 5
    * - register
-     - 194.0
-     - 164.9
+     - 181.5
+     - 142.3
      - 4
    * - trimdac
      - 39.3
@@ -1517,7 +1519,7 @@ and sload_shifts the logic bench at tt).
      - 3.5
      - 4
 
-Weighted by the runs at these costs, the total falls from 5891 s to 3390 s, 58% of what
+Weighted by the runs at these costs, the total falls from 5841 s to 3299 s, 56% of what
 it was, which misses the aim of half. Most of the rest is the register's edges, the trim
 bench's operating points and the tone's 1 ns step, and none of them held its figures at a
 lower cost. The trimdac bench's 20 samples at tt took 841 s before and 347 s after, in two
