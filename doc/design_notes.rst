@@ -686,8 +686,10 @@ samples written out, a design run), it gave -69.23 dBc over 4 to 8 us and -69.13
 ``tests/faults/c1_one_unit_short.patch`` leaves out C1B, so C1 at INN is one unit. In a
 patched copy of the tree after commit abe0cc5 with the model of 1e76fd9, after ``make
 netlists``, the model bench at tt gave a model gain of -0.9962 V/V, so ``model_gain``
-fails, while thd_error_db (-0.35 dB), thd_error_3mhz_db (-0.77 dB), rest_dc_mv (0) and
-step_small_error_pct (-3.7%) stayed within their limits.
+and ``model_gain_typical`` fail, while thd_error_db (-0.35 dB), thd_error_3mhz_db (-0.77 dB), rest_dc_mv (0) and
+step_small_error_pct (-3.7%) stayed within their limits. The fault names
+``model_gain_typical``, the same figure at tt alone, because signoff reruns a fault's row
+at every corner of that row, and the model bench is among the longest of CI.
 
 ``make sndr`` sweeps the model at 1 MHz and at 3 MHz from 10 mVpp to 1 Vpp at OUT with
 the parameters of a fresh model bench at tt (``model/sndr.tcl``,

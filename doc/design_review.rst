@@ -159,7 +159,8 @@ carries and the test or run that covers it. Where a run is named, it is a bench 
      - serious
      - A row of the project's own on the model's closed-loop gain (-2.04 to -1.96) at every
        corner, and the second circuit fault aimed at it.
-     - row model_gain on the model bench; fault ``tests/faults/c1_one_unit_short.patch``
+     - rows model_gain and model_gain_typical on the model bench; fault
+       ``tests/faults/c1_one_unit_short.patch`` on model_gain_typical
        (C1 one unit short, model gain -0.996 at tt while thd_error_db stays at -0.35 dB)
    * - R8
      - Loading only 10000, 01111 and 10000 cannot show crossed low bits in the routed

@@ -130,7 +130,7 @@ bench's IBIAS source still delivers its 10 uA, into VSS.
 
 The core passes the kit's DRC deck with zero errors and matches its schematic in LVS
 (`signoff/orgel_core.toml`). The five planted faults are caught in the same run: C2 two
-units short (gain_typical), C1 one unit short (model_gain), SLOAD that also shifts
+units short (gain_typical), C1 one unit short (model_gain_typical), SLOAD that also shifts
 (logic_failures), the G2 boost switch on the wrong phase of BLANK (wake_error) and the
 missing via under Cc's plate (LVS of the core). The datasheet (`doc/datasheet.rst`) gives
 min, typical and max of every row from this run. The two mismatch rows are out of reach
