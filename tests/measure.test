@@ -32,6 +32,10 @@ test ac-2 {-3 dB of a 40 MHz pole} -body {
     near [dict get [figures measure_ac_wide.sp] bw_mhz] 39.52 0.2
 } -result 1
 
+test ac-3 {gain at 1 MHz of a gain of 2 behind poles at 20 and 400 MHz} -body {
+    near [dict get [figures measure_ac.sp] gain_1m_db] 6.0097 0.002
+} -result 1
+
 # LOOP
 test loop-1 {Tian's method on a loaded two-pole loop: 77.6 deg at 9.25 MHz} -body {
     set f [figures measure_loop.sp]
