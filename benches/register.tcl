@@ -9,7 +9,7 @@ set routed build/flow/orgel_trim_ctrl.cdl
 set rampStart 100.0     ;# register supply ramp, ns
 set rampEnd 1100.0
 set step 0.1            ;# ns
-set maxStep 20          ;# largest time step, ns
+set maxStep 10          ;# largest time step, ns
 
 proc Fail {message} {
     puts stderr "register bench: $message"
