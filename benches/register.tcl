@@ -9,6 +9,8 @@ set routed build/flow/orgel_trim_ctrl.cdl
 set rampStart 100.0     ;# register supply ramp, ns
 set rampEnd 1100.0
 set step 0.1            ;# ns
+# At ss_1v14_0c a largest step of 5 or 20 ns stopped with a too small time step, and
+# 10 ns runs through at every corner.
 set maxStep 10          ;# largest time step, ns
 
 proc Fail {message} {
