@@ -31,23 +31,18 @@ set loopLow     500e3     ;# Hz, band of the two-pole fit, above the pseudo-resi
 set loopHigh    60e6      ;# corner and about twice the crossover
 set fitSteps    8         ;# model runs at most for a2 and a3
 
-# The step bench's input to 500 ns (edges at 300 and 400 ns), 0.15 V input steps for
-# 0.3 V at OUT (edges at 600 and 700 ns), then 200 ns each at 0.9 V below and above
-# the reference, which clips OUT at both rails even at half the gain.
-set overdrive 0.9
+# The step bench's input to 500 ns (edges at 300 and 400 ns), then 0.15 V input steps
+# for 0.3 V at OUT (edges at 600 and 700 ns).
 set stepPoints [list \
     0 0.45  100e-9 0.45  101e-9 0.575  200e-9 0.575  201e-9 0.325  300e-9 0.325 \
     301e-9 0.575  400e-9 0.575  401e-9 0.325  500e-9 0.325 \
-    501e-9 0.525  600e-9 0.525  601e-9 0.375  700e-9 0.375  701e-9 0.525  800e-9 0.525 \
-    801e-9 [expr {0.45 - $overdrive}]  1000e-9 [expr {0.45 - $overdrive}] \
-    1001e-9 [expr {0.45 + $overdrive}]  1200e-9 [expr {0.45 + $overdrive}]]
+    501e-9 0.525  600e-9 0.525  601e-9 0.375  700e-9 0.375  701e-9 0.525  800e-9 0.525]
 set stepFall 300e-9
 set stepRise 400e-9
 set stepEnd  500e-9
 set smallRise 600e-9
 set smallFall 700e-9
 set smallEnd  800e-9
-set stepStop 1200e-9
 
 # BLANK as in the overload bench, 2.7 us long. The release step is read 0.5 us after
 # BLANK falls, where the overload bench's window starts, and taken back to the fall
@@ -55,6 +50,16 @@ set stepStop 1200e-9
 set blankRise  1e-6
 set blankFall  3.7e-6
 set releaseAt  0.5e-6
+
+# The same run then holds IN 200 ns each at 0.9 V below and above the reference, which
+# clips OUT at both rails even at half the gain. It needs no fine step, so it shares the
+# BLANK run's deck instead of lengthening the step run.
+set overdrive  0.9
+set swingStart [expr {$blankFall + $releaseAt + 0.1e-6}]
+set swingPoints [list \
+    0 0.45  $swingStart 0.45 \
+    [expr {$swingStart + 1e-9}] [expr {0.45 - $overdrive}]  [expr {$swingStart + 200e-9}] [expr {0.45 - $overdrive}] \
+    [expr {$swingStart + 201e-9}] [expr {0.45 + $overdrive}]  [expr {$swingStart + 400e-9}] [expr {0.45 + $overdrive}]]
 
 proc Fail {message} {
     puts stderr "model bench: $message"
@@ -351,22 +356,34 @@ if {$cin < 0} {
         $beta [expr {$c2 / ($c1 + $c2)}]]
 }
 
-# STEP AND SWING
+# STEP
 set stepSamples [file join $folder step.txt]
 file delete $stepSamples
 set pwl [join [lmap {time level} $stepPoints {format "%g %g" $time $level}] " "]
-set step [Spice step model_step.sp [list @PWL@ $pwl @STOP@ $stepStop @FALL@ $stepFall @RISE@ $stepRise \
-    @HIGH_FROM@ 980e-9 @HIGH_TO@ 1000e-9 @LOW_FROM@ 1180e-9 @LOW_TO@ 1200e-9 @SAMPLES@ $stepSamples] \
-    {sr_rise_vus sr_fall_vus swing_high swing_low step_done}]
+set step [Spice step model_step.sp [list @PWL@ $pwl @STOP@ $smallEnd @FALL@ $stepFall @RISE@ $stepRise \
+    @SAMPLES@ $stepSamples] {sr_rise_vus sr_fall_vus step_done}]
 set benchRise [expr {[dict get $step sr_rise_vus] * 1e6}]
 set benchFall [expr {[dict get $step sr_fall_vus] * 1e6}]
-set swingLow [dict get $step swing_low]
-set swingHigh [dict get $step swing_high]
 Measured "small steps on transistors" {
     lassign [::waveform::read $stepSamples 3] times inputs outputs
     set benchSmallRise [::waveform::slope $times $outputs $smallRise $smallFall]
     set benchSmallFall [::waveform::slope $times $outputs $smallFall $smallEnd]
 }
+
+# BLANK, RELEASE AND SWING
+# The clipped levels are averaged over the last 20 ns of each overdriven stretch.
+set swingPwl [join [lmap {time level} $swingPoints {format "%g %g" $time $level}] " "]
+set blank [Spice blank model_blank.sp [list @RISE@ $blankRise @FALL@ $blankFall \
+    @STOP@ [expr {$swingStart + 400e-9}] @REST_FROM@ [expr {$blankRise - 0.5e-6}] \
+    @REST_TO@ $blankRise @HELD_FROM@ [expr {$blankFall - 0.2e-6}] @HELD_TO@ $blankFall \
+    @READ_AT@ [expr {$blankFall + $releaseAt}] @PWL@ $swingPwl \
+    @HIGH_FROM@ [expr {$swingStart + 180e-9}] @HIGH_TO@ [expr {$swingStart + 200e-9}] \
+    @LOW_FROM@ [expr {$swingStart + 380e-9}] @LOW_TO@ [expr {$swingStart + 400e-9}]] \
+    {blank_shift release_left swing_high swing_low}]
+set blankShift [dict get $blank blank_shift]
+set releaseStep [expr {[dict get $blank release_left] * exp($releaseAt / ($r * $c2))}]
+set swingLow [dict get $blank swing_low]
+set swingHigh [dict get $blank swing_high]
 
 # OUT must stop at least 50 mV short of what the gain asks for, or it never clipped.
 set askedHigh [expr {$vref + abs($gainSmall) * $overdrive}]
@@ -378,14 +395,6 @@ if {$swingHigh > $askedHigh - 0.05 || $swingLow < $askedLow + 0.05} {
     Fail [format "OUT did not clip: %.4f V and %.4f V against %.4f V and %.4f V asked" \
         $swingLow $swingHigh $askedLow $askedHigh]
 }
-
-# BLANK AND RELEASE
-set blank [Spice blank model_blank.sp [list @RISE@ $blankRise @FALL@ $blankFall \
-    @STOP@ [expr {$blankFall + $releaseAt + 0.1e-6}] @REST_FROM@ [expr {$blankRise - 0.5e-6}] \
-    @REST_TO@ $blankRise @HELD_FROM@ [expr {$blankFall - 0.2e-6}] @HELD_TO@ $blankFall \
-    @READ_AT@ [expr {$blankFall + $releaseAt}]] {blank_shift release_left}]
-set blankShift [dict get $blank blank_shift]
-set releaseStep [expr {[dict get $blank release_left] * exp($releaseAt / ($r * $c2))}]
 
 # TONES ON TRANSISTORS
 set tones [Tones tones [list \

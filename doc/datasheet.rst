@@ -340,10 +340,10 @@ from the design run of the model bench at tt on the working tree after commit ab
      - .noise from 100 kHz to 20 MHz (168.5 uVrms at OUT), through T / (beta (1 + T))
    * - swing_low, swing_high
      - 0.010 V, 1.200 V
-     - the step run's last 400 ns, OUT driven into each rail
+     - the BLANK run's last 400 ns, OUT driven into each rail
    * - offset_0 to offset_31
      - -12.918 mV to +11.572 mV
-     - operating points at each code on one die
+     - DC sweeps of the codes on one die
    * - vref, timestep
      - 0.45 V, 0.1 ns
      - the reference source, and the model's own step

@@ -567,9 +567,9 @@ plain decks (``benches/sources.inc``). It runs one ngspice at a time:
   model's own 0.5 V step until its 20 to 80% figure lies within 0.5% of the transistors'.
   The tanh makes the limit lie well above that figure (56.6 against 40.6 V/us rising at
   tt).
-- swing_low and swing_high come from the same transient, which continues with 200 ns at
-  0.9 V below and above the reference at the source, averaged over the last 20 ns of
-  each. The bench fails if OUT stops less than 50 mV short of what the gain asks for.
+- swing_low and swing_high come from the BLANK run's transient, which continues after its
+  release reading with 200 ns at 0.9 V below and above the reference at the source,
+  averaged over the last 20 ns of each. The bench fails if OUT stops less than 50 mV short of what the gain asks for.
 
 It then runs the model against the transistors:
 
