@@ -36,6 +36,9 @@ vt2 t2s 0 dc 0
 vt1 t1s 0 dc 0
 vt0 t0s 0 dc 0
 
+* KLU runs this deck faster than the default solver
+.option klu
+
 * CODE SWEEP
 * The bits move by alter and DC sweeps, and the circuit is never reset, so every code is
 * read on one die.

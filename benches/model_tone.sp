@@ -3,7 +3,7 @@ orgel_trim model bench: tones at IN, samples of IN and OUT
 .include "@NETLIST@"
 @LEVELS@
 .include "@STDCELLS@"
-.options reltol=1e-4 method=gear
+.options reltol=1e-4 method=gear klu
 
 VDD vdd 0 dc {vdd}
 .include "@SOURCES@"

@@ -19,6 +19,9 @@ VBURST vburst vstop dc 0 sin(0 0.8 5meg {burst_start} 0 0)
 VSTOP vstop 0 dc 0 sin(0 -0.8 5meg {burst_end} 0 0)
 RS vins in 500
 
+* KLU runs this deck faster than the default solver
+.option klu
+
 .control
 save v(out) v(blank)
 let rest_at = blank_rise - 10e-9

@@ -18,6 +18,9 @@ BPLINE pline_copy 0 V = v(xdut.xcore.xdac.pline) + v(xdut.xcore.xdac_pline)
 XUNIT unit_drain pline_copy vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 m=1
 VPROBE unit_drain 0 dc 0.4
 
+* KLU runs this deck faster than the default solver
+.option klu
+
 .control
 save v(out) i(vprobe)
 op

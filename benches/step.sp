@@ -8,6 +8,9 @@ XDUT vdd 0 ibias vref in out t4 t3 t2 t1 t0 blank pd orgel_trim
 VIN vins 0 dc 0.45 pwl(0 0.45 100n 0.45 101n 0.575 200n 0.575 201n 0.325 300n 0.325 301n 0.575 400n 0.575 401n 0.325 500n 0.325)
 RS vins in 500
 
+* KLU runs this deck faster than the default solver
+.option klu
+
 .control
 save v(out)
 tran 0.1n 500n 0 0.2n

@@ -7,6 +7,9 @@ XDUT vdd 0 ibias vref in out t4 t3 t2 t1 t0 blank pd orgel_trim
 VIN vins 0 dc 0.45
 RS vins in 500
 
+* KLU runs this deck faster than the default solver
+.option klu
+
 .control
 save i(vdd)
 tran 1n 2u

@@ -9,6 +9,9 @@ VIN vins 0 dc 0.45 sin(0.45 0.1 1meg 0 0 0)
 RS vins in 500
 
 * The largest step is 1 ns, because at 2 ns the DC level of OUT under the tone moved by 20 uV.
+* KLU runs this deck faster than the default solver
+.option klu
+
 .control
 save v(out) v(in)
 tran 1n 30u 0 1n

@@ -7,6 +7,7 @@ orgel_trim trim bench, one process of the search or the verification
 * Plain Newton from the initial guess never finds these operating points, so every
 * reading goes straight to gmin stepping.
 .option noopiter
+.option klu
 
 * SUPPLY AND BIAS
 vdd vdd 0 dc {vdd}

@@ -10,6 +10,7 @@ RS vins in 500
 * Plain Newton from the initial guess never finds these operating points, so each sweep
 * goes straight to gmin stepping.
 .option noopiter
+.option klu
 
 .control
 save v(xdut.inn) v(vref)

@@ -24,6 +24,9 @@ RPLINE1 xdut.xcore.xdac.pline 0 1e15
 RPLINE2 xdut.xcore.xdac_pline 0 1e15
 BPLINE pline_copy 0 V = v(xdut.xcore.xdac.pline) + v(xdut.xcore.xdac_pline)
 
+* KLU runs this deck faster than the default solver
+.option klu
+
 .control
 alter iib dc = 0
 save v(out) i(vdd) i(vibias) v(xdut.xcore.nbias) v(pline_copy)
