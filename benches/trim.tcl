@@ -108,7 +108,7 @@ proc Reread {reader first where} {
     global midscale sameDie
     if {[catch {
         $reader apply $midscale
-        set again [$reader read]
+        set again [$reader fresh]
     } message]} {
         Fail "$where: $message"
     }

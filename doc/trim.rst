@@ -189,7 +189,10 @@ ngspice reader
 ngspice 45 in pipe mode (``ngspice -p``) on a deck and returns a reader for the procedure.
 ``apply`` changes the code with ``alter`` on the five bit sources, and ``read`` runs ``op``
 and prints the chosen node. The process lives until ``close``, so a whole search runs on
-one parse of the deck.
+one parse of the deck. ngspice gives the same operating point again for the same code,
+temperature and supply, so ``read`` answers a code that was read since the last
+``temperature``, ``send`` or ``hold`` from that reading, without a new ``op`` (test
+``reader-memo``). A search then runs about three operating points fewer.
 
 =================  ===========================  ===================================================
 Option             Default                      Meaning
@@ -205,9 +208,9 @@ Option             Default                      Meaning
 ``-timeout``       60                           longest wait for one answer, s
 =================  ===========================  ===================================================
 
-Besides the protocol, the reader answers ``temperature T`` (``option temp=T``, checked at
-the next ``op``), ``reported`` (the temperature of the last ``op``), ``send COMMAND`` and
-``close``.
+Besides the protocol, the reader answers ``fresh`` (a reading from a new ``op``, whatever
+was read before), ``temperature T`` (``option temp=T``, checked at the next ``op``),
+``reported`` (the temperature of the last ``op``), ``send COMMAND`` and ``close``.
 
 In pipe mode ngspice echoes each command as ``ngspice N -> command`` and prints no other
 prompt. The reader follows every group of commands with ``echo`` of a numbered mark and
@@ -272,7 +275,8 @@ header, the leaf cells of ``$SIGNOFF_NETLIST``, ``spice/orgel_trim.spice``,
 
 The search runs in its own ngspice process, with ``option temp=27`` over the header's
 temperature and ``alter vdd dc=1.2``. It passes zero for both waits and a time-out of
-60 s, because an operating point can take seconds on a loaded machine. It then re-reads code 10000. The verification runs in
+60 s, because an operating point can take seconds on a loaded machine. It then re-reads
+code 10000 with ``fresh``, so that the re-read is a new operating point. The verification runs in
 a second process on the same deck, at the row's temperature and supply. It reads the kept
 code, then returns to 27 C and 1.2 V and re-reads code 10000. Either re-read that moves by
 more than 10 uV from the first reading of the search means that the two processes did not

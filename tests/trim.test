@@ -775,6 +775,14 @@ proc readCode {path code args} {
     }
 }
 
+# The operating points that a reader's log shows it asked for.
+proc operations {log} {
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    regexp -all -line {^> op$} $text
+}
+
 proc refusal {script} {
     if {[catch {uplevel 1 $script} message]} {
         return $message
@@ -801,6 +809,28 @@ test reader-same-die "one code reads the same before and after other codes and t
     list [string equal $first $again] [expr {$low < $first && $first < $high}] \
         [expr {abs($hot - $first) > 1e-4}]
 } -result {1 1 1}
+
+test reader-memo "a code read again is answered without an operating point, and fresh runs one" -body {
+    set path [divider memo 1 27]
+    set log [file join [file dirname $path] reader.log]
+    set reader [orgel_trim::ngspice::start $path -directory [file dirname $path] -log $log]
+    $reader apply 16
+    set first [$reader read]
+    $reader apply 0
+    set low [$reader read]
+    $reader apply 16
+    set again [$reader read]
+    set ops [list [operations $log]]
+    set fresh [$reader fresh]
+    lappend ops [operations $log]
+    $reader send "alter vdd dc=1.2"
+    $reader apply 16
+    set after [$reader read]
+    lappend ops [operations $log]
+    $reader close
+    list $ops [string equal $first $again] [string equal $first $fresh] [string equal $first $after] \
+        [expr {$low < $first}]
+} -result {{2 3 4} 1 1 1 1}
 
 test reader-same-seed "two processes with one seed read one die" -body {
     set one [readCode [divider seed1a 1 27] 16]

@@ -90,8 +90,8 @@ proc ::orgel_trim::ngspice::startupFile {folder {extra {}}} {
 }
 
 # Start one ngspice in pipe mode on a deck and return a reader command for
-# orgel_trim::trim. The reader also answers "temperature T", "reported",
-# "send COMMAND" and "close".
+# orgel_trim::trim. The reader also answers "fresh" (a reading that is never
+# taken from an earlier one), "temperature T", "reported", "send COMMAND" and "close".
 proc ::orgel_trim::ngspice::start {deck args} {
     variable serial
     variable sessions
@@ -145,7 +145,7 @@ proc ::orgel_trim::ngspice::start {deck args} {
 
     set handle ::orgel_trim::ngspice::session[incr serial]
     set sessions($handle) [dict create channel $channel pid [pid $channel] log $log \
-        options $options mark 0 expected {} reported {} deck $deck \
+        options $options mark 0 expected {} reported {} deck $deck applied {} memo {} \
         ended "ngspice has already ended"]
     interp alias {} $handle {} ::orgel_trim::ngspice::Dispatch $handle
 
@@ -168,6 +168,7 @@ proc ::orgel_trim::ngspice::Dispatch {handle method args} {
 
     switch -- $method {
         hold {
+            dict set sessions($handle) memo {}
             foreach command [dict get $options -hold] {
                 Send $handle $command
             }
@@ -183,18 +184,29 @@ proc ::orgel_trim::ngspice::Dispatch {handle method args} {
             foreach source [dict get $options -bits] bit [split [format %05b $code] ""] {
                 lappend commands "alter $source dc=[expr {$bit ? $high : 0}]"
             }
+            dict set sessions($handle) applied {}
             Send $handle {*}$commands
+            dict set sessions($handle) applied [expr {$code}]
             return
         }
         read {
-            Operate $handle
-            return [Print $handle [dict get $options -node]]
+            # ngspice gives the same operating point again for the same code, temperature
+            # and supply, so a code read since the last change of either is not run again.
+            set code [dict get $sessions($handle) applied]
+            if {$code ne "" && [dict exists $sessions($handle) memo $code]} {
+                return [dict get $sessions($handle) memo $code]
+            }
+            return [Fresh $handle]
+        }
+        fresh {
+            return [Fresh $handle]
         }
         temperature {
             set celsius [lindex $args 0]
             if {[llength $args] != 1 || ![string is double -strict $celsius]} {
                 return -code error "temperature needs one value in degrees C, got \"$args\""
             }
+            dict set sessions($handle) memo {}
             Send $handle "option temp=$celsius"
             dict set sessions($handle) expected $celsius
             return
@@ -207,6 +219,7 @@ proc ::orgel_trim::ngspice::Dispatch {handle method args} {
             if {[string tolower [lindex $command 0]] in $redraws} {
                 return -code error "\"$command\" could draw another die, so the reader refuses it"
             }
+            dict set sessions($handle) memo {}
             if {[string tolower [lindex $command 0]] eq "op"} {
                 return [Operate $handle]
             }
@@ -216,9 +229,21 @@ proc ::orgel_trim::ngspice::Dispatch {handle method args} {
             return [Close $handle]
         }
         default {
-            return -code error "unknown reader method \"$method\", expected hold, apply, read, temperature, reported, send or close"
+            return -code error "unknown reader method \"$method\", expected hold, apply, read, fresh, temperature, reported, send or close"
         }
     }
+}
+
+# A reading from a new operating point, kept for the code that is applied.
+proc ::orgel_trim::ngspice::Fresh {handle} {
+    variable sessions
+    Operate $handle
+    set value [Print $handle [dict get $sessions($handle) options -node]]
+    set code [dict get $sessions($handle) applied]
+    if {$code ne ""} {
+        dict set sessions($handle) memo $code $value
+    }
+    return $value
 }
 
 # Run op and check the temperature that ngspice reports for it.
