@@ -36,7 +36,7 @@ set free_end = "$&free_end"
 
 * CODE 10000 WITH BLANK
 * A failed meas keeps its old value, so each result starts where it fails the row.
-tran 10n $run_end 0 10n
+tran 20n $run_end 0 20n
 let rest_code16 = 1e3
 let blank_held16 = 0
 meas tran rest_code16 find v(out) at=$&rest_at
@@ -54,7 +54,7 @@ destroy $curplot
 
 * CODE 00000 WITH BLANK
 alter vt4 dc = 0
-tran 10n $run_end 0 10n
+tran 20n $run_end 0 20n
 let rest_code0 = 1e3
 let blank_held0 = 0
 meas tran rest_code0 find v(out) at=$&rest_at
