@@ -1361,12 +1361,18 @@ Several benches ran at a largest time step well below what their figures need.
 The register's run is mostly the steps of a few tens of picoseconds that the flip-flops
 take at each tester edge, so the longer step between edges saves less there than
 elsewhere. Its readings moved by 0.3 uV at most. A 20 ns step saved 9% against 5 ns in
-two runs side by side, and the single runs before had hidden that in the spread between
-runs.
+two runs side by side, but it stopped at ss_1v14_0c in the first CI run of it (see the
+failures below), and the bench now takes 10 ns. At 10 ns all four corners ran through in
+design runs on commit 6a9b59f, with code_error_steps 0.0338, 0.0328, 0.0254 and 0.0347 at
+tt, ss_1v14_0c, ss_1v14_85c and ff_1v26_85c (0.0337, 0.0328, 0.0253 and 0.0349 at
+2 ns in the CI run on d1c1a69), and the other three figures within 0.0001 steps of it.
 
 The overload bench's run without BLANK now ends 0.1 us after it reads OUT, 5 us after the
 burst, instead of running on to the end of the other runs' 20 us window. It keeps its 5 ns
-step, and free_error_mv is unchanged (84.1349 and 213.8984 mV).
+step, and free_error_mv is unchanged (84.1349 and 213.8984 mV). Its two BLANK runs later
+went from 10 ns to 20 ns, with the NMOS switches of commit 96533d7 in place:
+blank_error_mv 1.6608 to 1.6619 mV at ss_1v14_85c and 2.5136 to 2.5125 mV at ff_1v26_85c,
+35 s and 33 s a run against 45 s (design runs on commit 6a9b59f with the 20 ns step).
 
 Model bench
 ~~~~~~~~~~~
@@ -1380,6 +1386,11 @@ Model bench
   operating point, and the others start from the point before.
 - The BLANK run takes a 2 ns largest step instead of 1 ns, and the step run 0.15 ns
   instead of 0.1 ns.
+- The run that drives OUT into both rails for swing_low and swing_high now continues the
+  BLANK run at its 2 ns step, after the release reading, instead of lengthening the step
+  run at 0.15 ns by 400 ns. At tt the clipped levels read 0.00957 and 1.19974 V against
+  0.00956 and 1.19975 V in the step run (design run on the tree of commit 564555f against
+  the CI run on 6a9b59f), and every model row gave the same figure.
 
 .. list-table::
    :header-rows: 1
@@ -1434,6 +1445,36 @@ Every operating point of the trim and trimdac benches failed its first plain New
 and went on to gmin stepping, so both decks now set ``noopiter``. On the trim bench this
 cut 9% to 15% in three runs made side by side with the old deck. vos_untrimmed_mv moved by
 24 nV and 10 nV at the two corners, and the kept code stayed 10000 and 10001.
+
+Solver and trim reader
+~~~~~~~~~~~~~~~~~~~~~~
+
+The transient decks (tone, overload, step, powerup, wake, supply and the model bench's
+tones, step and BLANK run), the trim deck, the trimdac deck and the logic bench's deck set
+``.option klu``. In two runs side by side on an idle machine, KLU took the tone bench at
+ss_1v14_85c from 101.1 to 93.9 s, with the same figures to the digits printed
+(dc_settle_mv -0.2441 and -0.2442 mV), and the trimdac deck at tt from 10.71 to 9.12 s,
+every code within 9 nV. The decks with ``.noise`` keep the default solver, which KLU
+breaks, and so does the register deck (see the failures below).
+
+The trim procedure reads the found code and its neighbours after the search, and verifies
+the kept code, so a search reads two or three codes twice. ngspice gives the same
+operating point again for the same code, temperature and supply, so the ngspice reader now
+answers such a repeat from its first reading (``doc/trim.rst``, test ``reader-memo``), and
+a search runs 7 operating points instead of 10. The bench's re-read of code 10000 asks for
+a fresh operating point, so that it still shows that the die did not change.
+
+Faults
+~~~~~~
+
+signoff reruns a fault's row at every corner of that row. The C2 fault (two units of C2)
+was caught by gain_typical on the tone bench at tt. It now names gain_ac_typical, the
+small-signal gain at 1 MHz on the AC bench at tt (5.846 to 6.192 dB, the specification's
+-2.04 to -1.96 V/V), which the fault takes to -0.036 dB (design run on commit 6a9b59f with
+the patch applied), so it reruns a 2 s bench instead of a 100 s one. The C1 fault, which
+must move a figure of the model, names model_gain_typical, the model's gain at tt alone,
+and reruns the model bench once instead of at four corners. Both rows come with the change
+and both are met in CI (README).
 
 Cost
 ~~~~
@@ -1550,6 +1591,22 @@ Failures met
 - User seconds of an unchanged deck varied by up to a third with the load on the machine
   (the model bench's step run took 43.7 s and 57.7 s in two runs of the same deck), so the
   table above compares runs made side by side.
+- Register bench at 20 ns. The CI run on commit 6a9b59f stopped at ss_1v14_0c, 0.53 us
+  into the run, with a too small time step on node ibias. Design runs there stopped at
+  5 ns too (8.26 us, node pd), and ran through at 10 ns, as did tt, ss_1v14_85c and
+  ff_1v26_85c. Fix: 10 ns.
+- KLU and ``trtol=20`` in the register deck. Each stopped with a too small time step, KLU
+  at tt (4.06 us) and ss_1v14_85c (8.24 us), ``trtol=20`` at tt and ff_1v26_85c. Fix:
+  neither is used there.
+- One DC sweep of all 32 codes, through behavioural sources for the bits on a swept code
+  voltage. At ff_1v26_85c one point of the sweep failed its Newton run, gmin and source
+  stepping, and the transient fallback gave another operating point, so the largest step
+  read 0.879 mV against 0.795 mV. Walking the codes in Gray order, one bit a point, gave
+  the right steps there, but several points still needed gmin stepping and the run saved
+  only a quarter. Fix: neither is used, and the codes stay in sweeps of four that each
+  start from a full operating point.
+- The BLANK runs of the overload bench starting 3 us earlier saved 4% and were left as
+  they were.
 
 Datasheet curves
 ----------------
