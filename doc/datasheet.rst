@@ -107,10 +107,10 @@ Modes
 BLANK and PD are active-high 1.2 V CMOS inputs, low in normal operation.
 
 While BLANK is high, SB1 shorts INN to OUT and SB2 ties the pseudo-resistor's midpoint
-to OUT, the section nodes are tied to their rest, and 2 pF of extra Miller capacitance
+to OUT (both single NMOS switches), the section nodes are tied to their rest, and 2 pF of extra Miller capacitance
 keeps the loop's crossover near its normal value. The core then follows VREF, the burst's
 current through C1 flows into the output stage, and OUT sits at VREF plus the trimmed
-offset. When BLANK falls, the switches' charge shifts OUT by a fraction of a millivolt,
+offset. When BLANK falls, the switches' charge shifts OUT by 1.7 to 2.5 mV 0.5 us later,
 which decays with R C2.
 
 While PD is high, the macro takes no bias current from VDD. IBIAS keeps flowing into VSS,
@@ -133,7 +133,7 @@ The chip must keep this timing:
    * - first echo
      - OUT is within 4 mV of its rest from 0.5 us after BLANK falls
 
-Figures of the extracted core from ``make check`` on commit 0a7bd13, worst of the four
+Figures of the extracted core from the CI run on commit 875b634, worst of the four
 corners:
 
 .. list-table::
@@ -144,15 +144,15 @@ corners:
      - Corner
      - Bench
    * - largest OUT error from 0.5 to 20 us after BLANK, 2 us burst of 0.8 V at 5 MHz
-     - 0.58 mV (limit 4 mV)
+     - 2.51 mV (limit 4 mV)
      - ff_1v26_85c
      - overload
    * - same burst without BLANK, OUT error 5 us after it
-     - 214 mV (stretch goal 4 mV)
+     - 210 mV (stretch goal 4 mV)
      - ff_1v26_85c
      - overload
    * - loop phase margin with BLANK high
-     - 60.6 deg (limit 45 deg)
+     - 60.5 deg (limit 45 deg)
      - ff_1v26_85c
      - loop_blank
    * - VDD current in PD
@@ -160,8 +160,8 @@ corners:
      - ff_1v26_85c
      - wake
    * - largest OUT error from 3 to 20 us after PD falls, code 00000
-     - 0.57 mV (limit 4 mV)
-     - ss_1v14_85c
+     - 2.34 mV (limit 4 mV)
+     - tt
      - wake
 
 Operating conditions
@@ -363,8 +363,8 @@ Layout
 
 .. image:: orgel_core_layout.png
 
-The drawn core is 151.4 x 175.2 um (26,525 um2, signoff's lvs check of ``make check`` on
-commit 0a7bd13), passes the kit's DRC deck with zero errors and matches its
+The drawn core is 151.4 x 175.2 um (26,525 um2, signoff's lvs check in the CI run on
+commit 875b634), passes the kit's DRC deck with zero errors and matches its
 schematic.
 ``doc/layout.rst`` has the floorplan and the matching patterns.
 
@@ -376,8 +376,11 @@ Known limits
   (``doc/attempts/``) show that meeting both needs far more replica and unit area.
 - Ig R at fast process, 1.26 V and 0 C reads 0.47 mV against 0.3 mV. The trim at 27 C
   cancels it, so the trimmed output moves only by its drift.
-- PSRR at 1 MHz is 38.16 dB at ss_1v14_0c against the 40 dB stretch goal. BLANK's CMOS
-  switches and their dummies couple INN to VDD through their n-wells and through BLANK_N,
-  which sits at VDD, and cost about 2 dB.
-- Without BLANK, a 0.8 V burst at IN leaves OUT up to 214 mV off its rest 5 us later
+- PSRR at 1 MHz is 39.94 dB at ss_1v14_0c against the 40 dB stretch goal (40.46 to
+  40.67 dB at the other corners). BLANK's switches are single NMOS devices, so no gate or
+  well on INN or MID sits at VDD, and the next supply path is the gate of the nulling
+  transistor MZ, which is tied to VDD.
+- The release of BLANK leaves the switches' channel charge on INN and MID, which moves OUT
+  by up to 2.5 mV 0.5 us after BLANK falls and decays with R C2.
+- Without BLANK, a 0.8 V burst at IN leaves OUT up to 210 mV off its rest 5 us later
   (stretch row overload_free_error). The chip must raise BLANK around every burst.

@@ -95,6 +95,8 @@ def write(path, run, tables):
     for title, lines in tables:
         out += [title, "~" * len(title), "", ".. list-table::", "   :header-rows: 1", ""]
         for record in [header] + lines:
+            # a bar would open a substitution reference in reStructuredText
+            record = [str(field).replace("|", "\\|") for field in record]
             out.append(f"   * - {record[0]}")
             out += [f"     - {field}" for field in record[1:]]
         out.append("")

@@ -56,11 +56,10 @@ failures met on the way.
 
 ## Results
 
-The figures below come from `make check` on commit 0a7bd13 (`signoff run` on
-`signoff/orgel_trim.toml` and `signoff/orgel_core.toml`, 8 jobs), the same command that CI
-runs. A CI run (`bash .ci/run` on a clean clone with an empty HOME) on commit f610ebe gave
-the same value for every row and sample, in 24.6 minutes on 8 cores and 107 core-minutes
-of user and system time. Source "extraction" means the drawn core extracted by Magic (capacitance only) with
+The figures below come from a CI run (`bash .ci/run` on a clean clone with an empty HOME,
+which runs `make check`: `signoff run` on `signoff/orgel_trim.toml` and
+`signoff/orgel_core.toml`, 8 jobs) on commit 875b634, in 11.8 minutes on 8 cores and 45.6
+core-minutes of user and system time. Source "extraction" means the drawn core extracted by Magic (capacitance only) with
 the feedback network's schematic, which keeps its estimated wire loads. signoff prints
 such rows as "on the schematic", because a schematic cell takes part. The worst corner is
 named. Benches drive IN from 500 ohm, load OUT with 2 pF, take IBIAS from a 10 uA bench
@@ -71,20 +70,20 @@ PD through kit buffers (code 10000, BLANK and PD low, unless stated).
 |---|---|---|---|---|---|
 | gain_typical | -2.04 to -1.96 V/V | -1.987 | tt | tone | extraction |
 | gain | -2.04 to -1.96 V/V | -1.987 (range -1.996 to -1.987) | ss_1v14_85c | tone | extraction |
-| closed_loop_bw | 18 MHz or more | 29.95 MHz | ss_1v14_85c | ac | extraction |
-| phase_margin | 60 deg or more | 71.4 deg | ff_1v26_85c | loop | extraction |
-| slew_rise | 25 V/us or more | 32.5 V/us | ss_1v14_85c | step | extraction |
+| closed_loop_bw | 18 MHz or more | 30.02 MHz | ss_1v14_85c | ac | extraction |
+| phase_margin | 60 deg or more | 71.3 deg | ff_1v26_85c | loop | extraction |
+| slew_rise | 25 V/us or more | 32.6 V/us | ss_1v14_85c | step | extraction |
 | slew_fall | 25 V/us or more | 34.7 V/us | ss_1v14_85c | step | extraction |
 | thd | -55 dBc or better | -67.1 dBc | ss_1v14_85c | tone | extraction |
-| output_noise | 250 uVrms or less | 215.3 uVrms | ff_1v26_85c | noise | extraction |
-| trimmed_offset | within 1.5 mV | -0.53 mV (20 seeds, 0 and 85 C) | tt, 85 C | trim | extraction |
+| output_noise | 250 uVrms or less | 214.9 uVrms | ff_1v26_85c | noise | extraction |
+| trimmed_offset | within 1.5 mV | 0.52 mV (20 seeds, 0 and 85 C) | tt, 85 C | trim | extraction |
 | untrimmed_offset_sigma | reported | 2.14 mV | tt | trim | extraction |
 | supply_current | 0.6 mA or less | 0.350 mA | tt | supply | extraction |
 | trim_range_low | -12 mV or below | -12.09 mV | ss_1v14_0c at 27 C, 1.2 V | trimdac | extraction |
 | trim_range_high | 12 mV or above | 12.07 mV | ff_1v26_85c at 27 C, 1.2 V | trimdac | extraction |
 | trim_step | 0.8 mV or less | 0.795 mV | ff_1v26_85c at 27 C, 1.2 V | trimdac | extraction |
 | thd_typical (stretch) | -65 dBc or better | -69.0 dBc | tt | tone | extraction |
-| psrr (stretch) | 40 dB or more | 38.16 dB (missed) | ss_1v14_0c | psrr | extraction |
+| psrr (stretch) | 40 dB or more | 39.94 dB (missed; 40.46 to 40.67 dB at the other corners) | ss_1v14_0c | psrr | extraction |
 | model_thd_agreement | within 3 dB | -0.91 dB (range -0.91 to -0.06) | ss_1v14_85c | model | model and extraction |
 | logic_failures | 0 | 0 | tt | logic | logic simulation (Icarus), offsets from extraction |
 | logic_checks | 32 or more | 218 | tt | logic | logic simulation (Icarus) |
@@ -97,21 +96,23 @@ Rows of the project's own, from the same run:
 
 | Row | Limit | Worst figure | At | Bench | Source |
 |---|---|---|---|---|---|
-| tone_dc_shift | within 1 mV | 0.168 mV | tt | tone | extraction |
-| tone_dc_settle | within 1 mV | -0.470 mV | ff_1v26_85c | tone | extraction |
+| gain_ac_typical | 5.846 to 6.192 dB (-1.96 to -2.04 V/V) | 5.970 dB | tt | ac | extraction |
+| tone_dc_shift | within 1 mV | 0.171 mV | tt | tone | extraction |
+| tone_dc_settle | within 1 mV | -0.465 mV | ff_1v26_85c | tone | extraction |
 | pseudo_resistor_ig_r | 0.3 mV or less | 0.228 mV | ff_1v26_85c | feedback | schematic (feedback) |
 | pseudo_resistor_ig_r_cold | 0.3 mV or less | 0.469 mV (missed) | ff, 1.26 V, 0 C | feedback | schematic (feedback) |
 | pseudo_resistor_odd | 30% or less | 23.6% | ss_1v14_0c | feedback | schematic (feedback) |
-| powerup_out_settle | 200 us or less | 153.7 us | ss_1v14_0c | powerup | extraction |
+| powerup_out_settle | 200 us or less | 153.8 us | ss_1v14_0c | powerup | extraction |
 | powerup_unit_current | 0.99 to 1.01 | 1.000 | every corner | powerup | extraction |
 | trim_span_mismatch | 24 mV or more | 22.98 mV (missed, 20 seeds) | tt, 27 C | trimdac | extraction |
 | trim_step_mismatch | 0.8 mV or less | 0.869 mV (missed, 20 seeds) | tt, 27 C | trimdac | extraction |
-| overload_blank_error | 4 mV or less | 0.584 mV | ff_1v26_85c | overload | extraction |
-| phase_margin_blank | 45 deg or more | 60.6 deg | ff_1v26_85c | loop_blank | extraction |
-| overload_free_error (stretch) | 4 mV or less | 213.9 mV (missed; 14.3 at ss_1v14_0c) | ff_1v26_85c | overload | extraction |
+| overload_blank_error | 4 mV or less | 2.51 mV | ff_1v26_85c | overload | extraction |
+| phase_margin_blank | 45 deg or more | 60.5 deg | ff_1v26_85c | loop_blank | extraction |
+| overload_free_error (stretch) | 4 mV or less | 210.3 mV (missed; 14.2 at ss_1v14_0c) | ff_1v26_85c | overload | extraction |
 | pd_supply_current | 10 uA or less | 0.258 uA | ff_1v26_85c | wake | extraction |
-| wake_error | 4 mV or less | 0.569 mV | ss_1v14_85c | wake | extraction |
+| wake_error | 4 mV or less | 2.34 mV | tt | wake | extraction |
 | model_gain | -2.04 to -1.96 V/V | -2.003 (range -2.003 to -1.988) | ff_1v26_85c | model | model |
+| model_gain_typical | -2.04 to -1.96 V/V | -1.989 | tt | model | model |
 | model_thd_agreement_3mhz | within 3 dB | -1.55 dB (range -1.55 to +0.17) | ss_1v14_85c | model | model and extraction |
 | model_rest_dc | within 1 mV | 0.000 mV | every corner | model | model |
 | model_step_small | within 10% | +4.0% (range +2.0 to +4.0%) | ss_1v14_0c | model | model and extraction |
@@ -129,15 +130,24 @@ and wake holds PD for 100 us at code 00000 with IBIAS from its own source. In PD
 bench's IBIAS source still delivers its 10 uA, into VSS.
 
 The core passes the kit's DRC deck with zero errors and matches its schematic in LVS
-(`signoff/orgel_core.toml`). The five planted faults are caught in the same run: C2 two
-units short (gain_typical), C1 one unit short (model_gain_typical), SLOAD that also shifts
+(`signoff/orgel_core.toml`). The five planted faults are caught in the same run: C2 drawn
+as two units (gain_ac_typical), C1 one unit short (model_gain_typical), SLOAD that also shifts
 (logic_failures), the G2 boost switch on the wrong phase of BLANK (wake_error) and the
 missing via under Cc's plate (LVS of the core). The datasheet (`doc/datasheet.rst`) gives
 min, typical and max of every row from this run. The two mismatch rows are out of reach
 after three recorded attempts (`doc/attempts/`, and the design notes), and the cold fast
 case of Ig R is kept as a row. All three stay open in `signoff/pending` with their
-reasons, with the two missed stretch rows. The crossings of the ranges, run once outside
-CI with `make crossings`, are in `doc/design_notes.rst`.
+reasons, with the two missed stretch rows. psrr misses its 40 dB by 0.07 dB at
+ss_1v14_0c, and the next supply path (the gate of the nulling transistor MZ at VDD) is
+named there. The fully differential version, whose locked rows are copied into
+`signoff/orgel_trim_fd.limits.toml`, is not built yet and is listed there too. The
+crossings of the ranges, run once outside CI with `make crossings`, are in
+`doc/design_notes.rst`.
+
+BLANK's switches SB1 and SB2 are single NMOS devices, so that nothing on INN or MID has a
+gate or a well at VDD in normal operation. Their channel charge, which complementary
+halves and dummies used to cancel, now reaches OUT when BLANK falls, and it sets
+overload_blank_error and wake_error (2.5 and 2.3 mV at worst against 4 mV).
 
 ## Model
 
@@ -199,7 +209,8 @@ repository: the sign-off command `signoff`, ngspice, xschem, Magic, KLayout and 
 with the klayout module (`$PYTHON_EXE`, else `python3`) for the rule script, Icarus
 Verilog and Verilator for the model and the register, OpenROAD-flow-scripts with its
 ihp-sg13g2 platform (`$FLOW_HOME`, with OpenROAD and Yosys) for the register's flow, and
-gnuplot (Debian package gnuplot-nox) for the datasheet's plots. The last line
+gnuplot (Debian package gnuplot-nox) for the datasheet's plots, and GNU time (Debian
+package time) for the times that `make check` records of each signoff run. The last line
 of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is on `signoff/pending`. CI judges the verdict of each
 configuration from its own log in `build/check/`.
