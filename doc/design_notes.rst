@@ -1479,12 +1479,14 @@ and both are met in CI (README).
 Cost
 ~~~~
 
-User and system seconds of one run at ss_1v14_85c (logic at tt), before and after, from
-runs made in pairs at the same time on one machine. Benches that were not changed keep
-one figure. CI runs each bench at its rows' corners, the trim and trimdac rows' 20 samples
-(the trim rows at 0 and 85 C), and each fault's row once more (c1_one_unit_short the model
-bench at four corners, g2_boost_phase the wake bench at four, c2_two_units the tone bench
-and sload_shifts the logic bench at tt).
+User and system seconds of one run at ss_1v14_85c (logic at tt), before and after the
+larger steps and the DC sweeps, from runs made in pairs at the same time on one machine
+(KLU, the trim reader's repeats and the overload bench's 20 ns step came later and are not
+in the table). Benches that were not changed keep one figure. CI runs each bench at its
+rows' corners, the trim and trimdac rows' 20 samples (the trim rows at 0 and 85 C), and
+each fault's row once more (c1_one_unit_short the model bench at tt, g2_boost_phase the
+wake bench at four corners, c2_two_units the AC bench and sload_shifts the logic bench at
+tt).
 
 .. list-table::
    :header-rows: 1
@@ -1496,11 +1498,11 @@ and sload_shifts the logic bench at tt).
    * - model
      - 221.2
      - 98.1
-     - 8
+     - 5
    * - tone
      - 205.9
      - 103.5
-     - 5
+     - 4
    * - register
      - 181.5
      - 142.3
@@ -1552,7 +1554,7 @@ and sload_shifts the logic bench at tt).
    * - noise, ac, psrr
      - 4.2, 4.1, 4.1
      - unchanged
-     - 4 each
+     - 4, 5, 4
    * - feedback
      - 1.6
      - 1.6
@@ -1562,11 +1564,67 @@ and sload_shifts the logic bench at tt).
      - 3.5
      - 4
 
-Weighted by the runs at these costs, the total falls from 5841 s to 3299 s, 56% of what
-it was, which misses the aim of half. Most of the rest is the register's edges, the trim
-bench's operating points and the tone's 1 ns step, and none of them held its figures at a
-lower cost. The trimdac bench's 20 samples at tt took 841 s before and 347 s after, in two
-runs that were not made side by side.
+Weighted by the runs at these costs, the benches fell from 5841 s to 3299 s, 56% of what
+they were. The faults' new rows and the later changes took the rest. Most of what is left
+is the register's edges, the trim bench's operating points and the tone's 1 ns step,
+and none of them held its figures at a lower cost. The trimdac bench's 20 samples at tt
+took 841 s before and 347 s after, in two runs that were not made side by side.
+
+Whole CI runs (``bash .ci/run`` on a clean clone with ../shared beside it and an empty
+HOME, 8 jobs) on this machine, 8 cores, nothing else running:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Wall
+     - User
+     - System
+   * - d1c1a69, first
+     - 22.6 min
+     - 6122 s
+     - 55 s
+   * - 875b634
+     - 11.8 min
+     - 2689 s
+     - 48 s
+   * - d1c1a69, again after 875b634
+     - 21.5 min
+     - 5851 s
+     - 51 s
+
+The user time of the same commit moved by 4.4% between two runs, so a ratio of two runs
+carries about that much. 875b634 took 43.9% and 46.0% of the two runs of d1c1a69.
+
+Every row's worst figure in the CI run on commit 875b634 was compared with the CI run on
+d1c1a69. Four moved by more than 0.5% of their limits, all four by the NMOS switches of
+BLANK (commit 96533d7), and none by the cheaper runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - d1c1a69
+     - 875b634
+   * - psrr (stretch)
+     - 38.16 dB, ss_1v14_0c
+     - 39.94 dB, ss_1v14_0c
+   * - overload_blank_error
+     - 0.584 mV, ff_1v26_85c
+     - 2.513 mV, ff_1v26_85c
+   * - wake_error
+     - 0.569 mV, ss_1v14_85c
+     - 2.339 mV, tt
+   * - overload_free_error (stretch)
+     - 213.9 mV, ff_1v26_85c
+     - 210.3 mV, ff_1v26_85c
+
+The largest of the other moves are tone_dc_settle (-0.4699 to -0.4654 mV, 0.45% of its
+limit), closed_loop_bw (29.95 to 30.02 MHz, 0.35%), phase_margin_blank (60.61 to
+60.47 deg, 0.31%) and tone_dc_shift (0.168 to 0.171 mV, 0.26%). The registers' figures
+moved by 0.0002 steps at most, and trim_span_mismatch and trim_step_mismatch by under
+5 uV. The new rows gain_ac_typical (5.970 dB) and model_gain_typical (-1.989) have no
+earlier figure.
 
 Failures met
 ~~~~~~~~~~~~
