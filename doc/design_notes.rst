@@ -1505,7 +1505,7 @@ tt).
      - 4
    * - register
      - 181.5
-     - 142.3
+     - 142.3 at 20 ns (135 to 147 at the 10 ns that is kept, four corners run at once)
      - 4
    * - trimdac
      - 39.3
