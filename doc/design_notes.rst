@@ -1592,9 +1592,15 @@ HOME, 8 jobs) on this machine, 8 cores, nothing else running:
      - 21.5 min
      - 5851 s
      - 51 s
+   * - f657362 (875b634 and notes)
+     - 10.6 min
+     - 2570 s
+     - 46 s
 
 The user time of the same commit moved by 4.4% between two runs, so a ratio of two runs
-carries about that much. 875b634 took 43.9% and 46.0% of the two runs of d1c1a69.
+carries about that much. The two runs of the cheaper benches took 43.9% and 46.0%
+(875b634), and 42.0% and 43.9% (f657362), of the two runs of d1c1a69, 43.5% of their mean
+in all. Both gave the same value for every row and sample.
 
 Every row's worst figure in the CI run on commit 875b634 was compared with the CI run on
 d1c1a69. Four moved by more than 0.5% of their limits, all four by the NMOS switches of

@@ -59,7 +59,8 @@ failures met on the way.
 The figures below come from a CI run (`bash .ci/run` on a clean clone with an empty HOME,
 which runs `make check`: `signoff run` on `signoff/orgel_trim.toml` and
 `signoff/orgel_core.toml`, 8 jobs) on commit 875b634, in 11.8 minutes on 8 cores and 45.6
-core-minutes of user and system time. Source "extraction" means the drawn core extracted by Magic (capacitance only) with
+core-minutes of user and system time. A CI run on f657362 gave the same value for every
+row and sample, in 10.6 minutes and 43.6 core-minutes. Source "extraction" means the drawn core extracted by Magic (capacitance only) with
 the feedback network's schematic, which keeps its estimated wire loads. signoff prints
 such rows as "on the schematic", because a schematic cell takes part. The worst corner is
 named. Benches drive IN from 500 ohm, load OUT with 2 pF, take IBIAS from a 10 uA bench
