@@ -1599,7 +1599,7 @@ HOME, 8 jobs) on this machine, 8 cores, nothing else running:
 
 The user time of the same commit moved by 4.4% between two runs, so a ratio of two runs
 carries about that much. The two runs of the cheaper benches took 43.9% and 46.0%
-(875b634), and 42.0% and 43.9% (f657362), of the two runs of d1c1a69, 43.5% of their mean
+(875b634), and 42.0% and 43.9% (f657362), of the two runs of d1c1a69, 43.9% of their mean
 in all. Both gave the same value for every row and sample.
 
 Every row's worst figure in the CI run on commit 875b634 was compared with the CI run on
