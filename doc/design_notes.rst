@@ -1596,11 +1596,15 @@ HOME, 8 jobs) on this machine, 8 cores, nothing else running:
      - 10.6 min
      - 2570 s
      - 46 s
+   * - 04d3818 (f657362 and one loop of .ci/run)
+     - 11.4 min
+     - 2748 s
+     - 48 s
 
 The user time of the same commit moved by 4.4% between two runs, so a ratio of two runs
-carries about that much. The two runs of the cheaper benches took 43.9% and 46.0%
-(875b634), and 42.0% and 43.9% (f657362), of the two runs of d1c1a69, 43.9% of their mean
-in all. Both gave the same value for every row and sample.
+carries about that much. Against the two runs of d1c1a69, the cheaper benches took 43.9%
+and 46.0% (875b634), 42.0% and 43.9% (f657362), and 44.9% and 47.0% (04d3818), 44.6% of
+their means in all. The three runs gave the same value for every row and sample.
 
 Every row's worst figure in the CI run on commit 875b634 was compared with the CI run on
 d1c1a69. Four moved by more than 0.5% of their limits, all four by the NMOS switches of
