@@ -114,8 +114,14 @@ offset. When BLANK falls, the switches' charge shifts OUT by 1.7 to 2.5 mV 0.5 u
 which decays with R C2.
 
 While PD is high, the macro takes no bias current from VDD. IBIAS keeps flowing into VSS,
-the two bias lines that set the offset (NBIAS and the DAC's filtered line) hold their
+the two bias lines that set the offset (NBIAS and the DAC's filtered line PLINE) hold their
 charge, and the trim register keeps its code. OUT is not defined.
+
+NBIAS and PLINE are charged only in normal operation and droop in PD. The first-echo
+timing below holds for a PD of up to 100 us that follows normal operation (wake bench).
+A wake after a power-up with PD high, or after a PD much longer than 100 us, fails it:
+PLINE, which CFILTER ties to VDD, is still away from its level when BLANK falls. PD must
+therefore stay low for the power-up wait of 1 ms after the supply comes up.
 
 The chip must keep this timing:
 
@@ -126,8 +132,11 @@ The chip must keep this timing:
      - Timing
    * - transmit burst
      - BLANK rises 0.5 us or more before the burst and falls 0.2 us or more after it
+   * - power-up
+     - PD stays low for 1 ms or more after the supply comes up
    * - power-down
-     - BLANK rises with or before PD and stays high through PD
+     - BLANK rises with or before PD and stays high through PD; PD lasts 100 us or less
+       and follows normal operation
    * - wake
      - PD falls with BLANK high, and BLANK falls 2 us or more after PD
    * - first echo
@@ -159,7 +168,8 @@ corners:
      - 0.26 uA (limit 10 uA)
      - ff_1v26_85c
      - wake
-   * - largest OUT error from 3 to 20 us after PD falls, code 00000
+   * - largest OUT error from 3 to 20 us after PD falls, 100 us of PD after normal
+       operation, code 00000
      - 2.34 mV (limit 4 mV)
      - tt
      - wake

@@ -9,10 +9,12 @@ review of the plan's later phases added R6 to R8 and m12 to m16, and one of the 
 m17 to m19. m20 came from a run of the register's RTL during that review. A review of
 the fully differential version added R14 to R17 and m21 to m24, and m25 and m26 came
 from runs of the built single-ended macro at the same review. All of them but m25 stay
-open until the differential version and its model are built. Nothing was simulated in
-any review. The table keeps each finding, the fix that the design
-carries and the test or run that covers it. Where a run is named, it is a bench of
-``signoff/orgel_trim.toml`` and its result is in the README's table.
+open until the differential version and its model are built. m27 came from later design
+runs of a wake after a power-up with PD high and after a long PD, and is answered in the
+datasheet's timing. Nothing was simulated in any review. The table keeps each finding,
+the fix that the design carries and the test or run that covers it. Where a run is
+named, it is a bench of ``signoff/orgel_trim.toml`` and its result is in the README's
+table.
 
 .. list-table::
    :header-rows: 1
@@ -340,3 +342,9 @@ carries and the test or run that covers it. Where a run is named, it is a bench 
      - The model's agreement is held at 5 MHz too when it is rebuilt for the differential
        version.
      - not covered yet: the model is not rebuilt
+   * - m27
+     - PD high at power-up, or a PD far over 100 us, leaves PLINE off its level when BLANK
+       falls, and the first echo fails.
+     - minor
+     - Datasheet: PD low for 1 ms after power-up, and at most 100 us of PD.
+     - no bench

@@ -13,8 +13,12 @@ Two active-high inputs serve the receive chain between transmit bursts. BLANK, r
 around each burst, resets the feedback network and makes the core follow VREF, so that
 OUT is back at its rest within 4 mV from 0.5 us after BLANK falls. PD, raised between
 lines, takes the macro's VDD current to nanoamperes while IBIAS keeps flowing and the
-trim register keeps its code. The bias lines that set the offset hold their charge, so
-the macro wakes within a line: PD falls with BLANK high, and BLANK falls 2 us later.
+trim register keeps its code. The two bias lines that set the offset (NBIAS and the DAC's
+filtered line PLINE) are charged only in normal operation and droop in PD. After a PD of
+up to 100 us that follows normal operation, the macro wakes within a line: PD falls with
+BLANK high, and BLANK falls 2 us later. A wake after a power-up with PD high, or after a
+much longer PD, fails the 4 mV figure, so PD must stay low for the 1 ms power-up wait
+after the supply comes up.
 
 
 ## Block diagram
