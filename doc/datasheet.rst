@@ -114,14 +114,12 @@ offset. When BLANK falls, the switches' charge shifts OUT by 1.7 to 2.5 mV 0.5 u
 which decays with R C2.
 
 While PD is high, the macro takes no bias current from VDD. IBIAS keeps flowing into VSS,
-the two bias lines that set the offset (NBIAS and the DAC's filtered line PLINE) hold their
-charge, and the trim register keeps its code. OUT is not defined.
-
-NBIAS and PLINE are charged only in normal operation and droop in PD. The first-echo
-timing below holds for a PD of up to 100 us that follows normal operation (wake bench).
-A wake after a power-up with PD high, or after a PD much longer than 100 us, fails it:
-PLINE, which CFILTER ties to VDD, is still away from its level when BLANK falls. PD must
-therefore stay low for the power-up wait of 1 ms after the supply comes up.
+the trim register keeps its code, and OUT is not defined. The two bias lines that set the
+offset (NBIAS and the DAC's filtered line PLINE) are charged only in normal operation;
+PD holds them, and they droop. The first-echo timing below holds for a PD of up to 100 us
+that follows normal operation (wake bench). A wake after a power-up with PD high, or
+after a PD much longer than 100 us, fails it: PLINE, which CFILTER ties to VDD, is still
+away from its level when BLANK falls. Hence the power-up and power-down rows below.
 
 The chip must keep this timing:
 
